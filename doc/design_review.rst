@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any design work in three independent reviews that had no part in writing it and were given only the requirements and the plan. Each review worked concrete cases through the plan, most of them in small ngspice runs on schematic netlists at the starting sizes, and reported only faults that it could show with a failing case. The plan was fixed for every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - A 1 ps or 2 ps glitch with 2 ps edges needs a plateau of -1 or 0 ps. The PULSE source of ngspice reads a zero width as the stop time, so the glitch becomes a step. C2_X1 at typ then appears to upset at 2 ps but not at 3 to 43 ps, and the down-to-up ratio collapses to 1.
+     - high
+     - Glitches are PWL sources with strictly increasing times. Each edge takes the smaller of 2 ps and the width, and the plateau is the width less one edge. The deck writer refuses a negative plateau, and a failed run is reported as failed.
+     - Unit test that simulates the 1, 2 and 3 ps sources alone and checks the peak and the half-height width within 0.1 ps. A planted negative plateau must fail, and every full-grid row must be monotone.
+     - Deck writer and its test not built yet.
+   * - DR2
+     - A keeper NMOS of W 0.15 um and L 0.5 um against two series PMOS of 1.12 um gives a ratio of 3.1 at typ, 2.0 at fs_1p08V_m40C and 1.3 for a three-high stack, below the 4x keeper rule.
+     - high
+     - The keeper NMOS starts at L 1.3 um for two-high and 2.2 um for three-high stacks. A DC ratio bench covers every cell at all five corners, and the cell widths were estimated again.
+     - Ratio bench at five corners with a limit of 4. A copy sized for a ratio of 3.9 must fail.
+     - The 1.3 um keeper NMOS length is in the C2_X1 description. The ratio bench is not built yet.
+   * - DR3
+     - At the planned counts the hardening benches take about 190 core-minutes (14,400 glitch runs and 3,900 charge runs at 0.6 s each). That is 94 minutes on 2 cores, which breaks the 60-minute CI limit before the rest of the flow is counted.
+     - high
+     - CI is capped at about 7,000 ngspice runs. The CI benches run at typ and slow only, each worker keeps one batched ngspice process (about 0.3 s a run), and the hardening report reads the sign-off figures instead of simulating them again.
+     - Unit test that sums the planned runs of every CI stage and fails above the cap. Every stage logs its run count and core-seconds.
+     - Run-count test not built yet.
+   * - DR4
+     - In C2H_X1 the kit's rules and two guard rings leave 1.08 um for Wn plus Wp between the substrate tie and the well tie, while C2_X1's sizes need 1.86 um. No gate can cross a ring edge.
+     - high (0.2)
+     - Devices folded into two fingers, gate contacts beside the devices, the NWell edge between 1.72 and 1.87 um, the ring sides counted in the cell width, and C2H_X1 characterised on its own.
+     - Rules-file test that sums the vertical stack of every description, then sign-off DRC and abutment of C2H_X1.
+     - Release 0.2. C2H_X1 and the stack test are not built yet.
+   * - DR5
+     - With states keyed to the output pin, every glitch on C2N_X1 pushes QN toward the value it already holds, so no run can upset it and the cell is reported immune. ACP2_X1 cannot hold 011, and its 010 is forced by A.
+     - medium-high
+     - States are keyed by the stored C-element value and derived from each cell's next-state function. The bench checks the output before the glitch and fails the run if it is off its rail.
+     - Unit test that every listed glitch flips the next state. A C2N_X1 run at full height and 200 ps must upset, and the pre-glitch check must fail on ACP2_X1 in state 011.
+     - Glitch bench and its test not built yet.
+   * - DR6
+     - Charge pushed at a stack node toward the other rail, against its diffusion, needs about 600 fC at p1 in state 010 and drives the node to -43 V before the cell upsets. Four of eight stack-node cases can never upset, so the bisection has no bracket.
+     - medium
+     - The sign follows the collecting diffusion, and a node already at the rail its diffusion pushes toward is reported not sensitive. The bisection stops at 100 fC with a "no upset up to the cap" result, and a run fails if any node leaves -0.3 V to VDD + 0.3 V.
+     - State 010 at p1 must report not sensitive. X in state 100 must report a charge that direct runs at 0.95 and 1.05 times bracket.
+     - Charge bench not built yet.
+   * - DR7
+     - Fixed heights of 60 mV to 1.2 V exceed VDD at the 1.08 V corners (critical width 18 % low at slow) and stop at 91 % of VDD at fast (critical width 22 % high, on the unsafe side).
+     - medium
+     - Heights are fractions of the corner's VDD and end exactly at VDD. They are reported in volts and in percent.
+     - The deck writer refuses a height above VDD. At each corner one direct full-rail run must match the top row of the grid.
+     - Deck writer not built yet.
+   * - DR8
+     - keeper_cut is caught only in state 101 at slow, at 8.9 us of a 10 us hold. With 1 fF more on X the output crosses at 10.04 us and the fault escapes.
+     - medium
+     - A DC operating point started with ``.nodeset`` in every vulnerable state at five corners, which fails at every corner with the keeper cut, and a 30 us hold at the 125 C corners.
+     - keeper_cut planted alone and with 1 fF added on X. Both must fail the retention bench.
+     - Retention bench and fault not built yet.
+   * - DR9
+     - The widths of the coarse grid are 2 to 2.5 times apart. The typ frontier at full height (41, 34, 89 and 84 ps) is reported as 50 and 100 ps, and a source writer that doubles the width still passes a check one grid step either side.
+     - medium
+     - CI bisects to 1 ps in the full-height row of each state. The cross-check source is written by separate code, and its width is measured from the simulated input.
+     - A deliberate-test-bug patch that doubles the applied width must fail the cross-check.
+     - Cross-check and patch not built yet.
+   * - DR10
+     - Metal1 pins centred on the 0.48 um platform track in cell coordinates are off track in seven rows of eight, because 3.78 um is 7.875 such pitches.
+     - low
+     - Pins on the 0.42 um pitch of the technology LEF (nine per row and symmetric under the flip), as in the kit's cells. Pin access is judged over every row and column phase and both orientations.
+     - ``tests/access.test`` moves the cell through every row and column phase and both orientations. The routed block repeats the check in the router.
+     - Unit test in place. Routed block not built yet.
+   * - DR11
+     - This machine sets PDK=sky130A, so the kit's ``.spiceinit`` loads the wrong OSDI models for every ngspice run of the project.
+     - low
+     - The Makefile exports PDK=ihp-sg13g2 for every simulation.
+     - ``tests/spice.test`` runs a deck with PDK unset and with PDK=nokit and expects both to fail instead of giving numbers.
+     - Covered.
+
+The reviews also showed that an upset window of 1 ns misses runs within about 1 ps of the critical width at the slow corner, so the window is 3 ns. This was not counted as a fault.
+
+Second review
+-------------
+
+Three further cases were reported against the plan and worked through in the same way. The plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - SR1
+     - The storage-node spacing rule compared only drains of the same diffusion type. With X = 1 and Q = 0 the drains that a strike can disturb are the n+ drains of X and the p+ drains of Q (the reverse for X = 0). One particle track across that pair pushes both nodes toward the flipped state, and the rule never measured it.
+     - high
+     - The rule measures the shortest Activ distance between any drain region of the storage node and any drain region of its complement, whatever their diffusion types. The 1.0 um limit is kept.
+     - Checker unit tests with an opposite-type test layout, one step inside and one step outside the limit.
+     - Rule changed in the specification. The checker is not built yet and is on the pending list.
+   * - SR2
+     - Nothing showed that the demonstration block works. A four-stage ring reset with data in stages 1 and 3 and spacers in 2 and 4 deadlocks, because every stage waits for a neighbour that cannot move. A generator that writes the wrong function also passes DRC, LVS and retention, since none of them simulates the block.
+     - high
+     - Gating benches are added. The routed ring must complete at least four cycles after reset, both AND blocks must return correct data and spacers for all four input pairs, and all 16 generated functions are simulated in both styles.
+     - Block benches on the routed netlist and generator benches.
+     - Generator and block not built yet. The rule is in the specification and the case is on the pending list.
+   * - SR3
+     - The return-to-one encoding was not defined. Read with the return-to-zero convention (a rail at 1 carries the value), the rails of a DIMxS AND give a OR b, so the generator, the protocol boundary and the benches could each take a different reading.
+     - medium
+     - A table of rail values for spacer, false and true in both protocols, used by the generator, the protocol boundary and the benches.
+     - The block and generator benches of SR2.
+     - Table in the specification. Generator not built yet.

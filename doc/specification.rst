@@ -1,0 +1,256 @@
+HARC specification
+==================
+
+HARC (Hardened Asynchronous Return-to-one Cells) is a library of radiation-hardened C-elements for quasi-delay-insensitive datapaths in IHP SG13G2. The cells use the 1.2 V thin-oxide devices (sg13_lv_nmos and sg13_lv_pmos), are drawn for the 3.78 um row of sg13g2_stdcell and abut the kit's cells on both sides. The technical basis is the C-element study in *Hardening QDI Circuits against Transient Faults Using Delay-Insensitive Maxterm Synthesis*, sections 3 and 4. Its figures were measured on another process and are not used as limits.
+
+Cells
+-----
+
+In the table, Q is the stored value and Q+ the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 45 43
+
+   * - Cell
+     - Function
+     - Topology
+   * - C2_X1
+     - Q+ = (A & B) | (Q & (A | B))
+     - Martin, with a weak-feedback keeper
+   * - C2N_X1
+     - QN = not Q, with Q as in C2_X1
+     - Martin stack driving QN, keeper loop inside
+   * - C2R_X1
+     - as C2_X1, and Q = 0 while RESET_B is low
+     - Martin with series and parallel reset devices
+   * - C2S_X1
+     - as C2_X1, and Q = 1 while SET_B is low
+     - Martin with set devices and an input inverter on SET_B
+   * - ACP2_X1
+     - Q+ = A & (B | Q)
+     - asymmetric Martin, B only in the pull-down stack
+
+ACP2_X1 rises only when A and B are both 1 and falls as soon as A falls, so B gates only the rising edge. Release 0.2 adds C2_X2, C3_X1, C2SU_X1, C2VB_X1, MUTEX2_X1 and the guard-ringed C2H_X1.
+
+Ports
+-----
+
+Port names follow sg13g2_stdcell. Every cell has the same supply names and its signal pins on Metal1, so a block can mix the cells freely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 46 30
+
+   * - Port
+     - Direction
+     - Function
+     - Cells
+   * - A, B
+     - input
+     - data inputs
+     - every cell
+   * - C
+     - input
+     - third data input
+     - C3_X1 (0.2)
+   * - Q
+     - output
+     - C-element output
+     - C2_X1, C2R_X1, C2S_X1, ACP2_X1
+   * - QN
+     - output
+     - inverted C-element output
+     - C2N_X1
+   * - RESET_B
+     - input
+     - active low, forces Q = 0
+     - C2R_X1
+   * - SET_B
+     - input
+     - active low, forces Q = 1
+     - C2S_X1
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply and ground
+     - every cell
+
+MUTEX2_X1 (0.2) has requests R1 and R2 and grants G1 and G2. RESET_B and SET_B are both active low, so one reset net can serve a whole block.
+
+Signal pins lie on the 0.42 um Metal1 pitch of the technology LEF, as the kit's pins do. Every signal pin must cover at least two access points in every row phase, in both orientations and in all seven column phases of the Metal2 router tracks against the 0.48 um site.
+
+Row template
+------------
+
+The template values are read from the kit's cells (sg13g2_inv_1 and sg13g2_tiehi) by ``scripts/read_template.tcl``, which writes them into ``rules/sg13g2_template.tcl`` in the namespace ``::harc::rules``. Every cell carries its own substrate and well ties, as the kit's cells do, so no tap cell is needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Item
+     - Value
+     - Rules variable
+   * - Row height
+     - 3.78 um
+     - ``row_height``
+   * - Site
+     - CoreSite, 0.48 um wide, symmetry Y, cells X Y
+     - ``site_name``, ``site_width``
+   * - Supply rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD), full cell width
+     - ``rail_layer``, ``rail_width``
+   * - Substrate tie
+     - Activ y = -0.15 to 0.15 under pSD y = -0.18 to 0.18
+     - ``subtie_activ_y``, ``subtie_psd_y``
+   * - Well tie
+     - Activ y = 3.63 to 3.93 inside NWell
+     - ``welltie_activ_y``
+   * - Tie contacts
+     - 0.16 um square, centred at x = 0.24 um and then every 0.48 um
+     - ``tie_contact_size``, ``tie_contact_offset``, ``tie_contact_pitch``
+   * - NWell
+     - y = 1.75 to 4.17, extending 0.24 um past each cell edge
+     - ``nwell_y``, ``nwell_overhang``
+   * - pSD over the PMOS
+     - y = 1.76 to 3.60, extending 0.07 um past each cell edge
+     - ``psd_y``, ``psd_overhang``
+   * - Technology LEF pitch
+     - Metal1 0.42 um horizontal, Metal2 0.48 um vertical
+     - ``m1_pitch``, ``m2_pitch``
+   * - Router tracks
+     - Metal1 0.48 um, Metal2 0.42 um, both from offset 0
+     - ``m1_track_pitch``, ``m2_track_pitch``
+
+Hardening rules
+---------------
+
+The rules file also holds the library's own hardening rules. ``scripts/check_hardening.tcl`` measures them on each layout and reports the measured value beside the limit. The nets of the storage node and its complement are taken from the cell description, and the geometry from the layout alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 44 20
+
+   * - Rule
+     - Limit
+     - Measured as
+     - Rules variable
+   * - storage_node_spacing
+     - at least 1.0 um
+     - shortest Activ edge-to-edge distance between any drain region of the storage node and any drain region of its complement, of either diffusion type
+     - ``storage_node_spacing_min``
+   * - guard_ring_width
+     - at least 0.30 um
+     - narrowest Activ width of a tap ring
+     - ``guard_ring_width_min``
+   * - guard_ring_spacing
+     - at most 0.60 um
+     - largest gap between a ring and the Activ of the devices it encloses
+     - ``guard_ring_spacing_max``
+
+In a Martin cell X is the storage node and Q its complement. In C2N_X1 the storage node is QN, and the complement is the internal node that drives the keeper. The spacing covers pairs of opposite type because those are the pairs a strike can disturb together. With X = 1 and Q = 0, one track across an n+ drain of X and a p+ drain of Q pulls X down and Q up, both toward the flipped state.
+
+A cell without a guard ring reports the two ring rules as not applicable, with that reason. The hardening study can tighten these limits but never relax them.
+
+Keeper rule
+-----------
+
+In every cell, the on-current of each stack must be at least four times the opposing current of the keeper at every corner of the corner table. Both sides of every cell are measured by a DC ratio bench (spec row ``keeper_ratio``). The skewed sf and fs corners are included because the ratio is lost first at a skewed corner.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 10 16 32
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+     - Used for
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - Liberty and benches
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - Liberty and benches
+   * - fast_1p32V_m40C
+     - mos_ff
+     - 1.32 V
+     - -40 C
+     - Liberty and benches
+   * - sf_1p08V_125C
+     - mos_sf
+     - 1.08 V
+     - 125 C
+     - benches only
+   * - fs_1p08V_m40C
+     - mos_fs
+     - 1.08 V
+     - -40 C
+     - benches only
+
+Every simulation runs with PDK=ihp-sg13g2 in its environment, because the kit's ``.spiceinit`` selects its OSDI models through that variable.
+
+Dual-rail encoding
+------------------
+
+A 1-of-2 channel ``a`` has the rails ``a_t`` and ``a_f``. The rail named for the value carries the event. In return-to-zero (DIMS) it rises, and in return-to-one (DIMxS) it falls, so true in return-to-one is ``a_t = 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Protocol
+     - Spacer
+     - False
+     - True
+   * - return-to-zero (DIMS)
+     - a_t = 0, a_f = 0
+     - a_t = 0, a_f = 1
+     - a_t = 1, a_f = 0
+   * - return-to-one (DIMxS)
+     - a_t = 1, a_f = 1
+     - a_t = 1, a_f = 0
+     - a_t = 0, a_f = 1
+
+A channel crosses between the protocols through one inverter on each rail, and the rail names are kept (see the reference paper, section 2). The generator, the protocol boundary and every bench use this table. Note that the return-to-zero reading applied to return-to-one rails turns a DIMxS AND into an OR.
+
+For a 2-input AND the rails are as follows, where C is a 2-input C-element. Each C-element term waits for data on both channels, so the output never leaves the spacer before both inputs are valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Style
+     - q_t
+     - q_f
+   * - DIMS
+     - C(a_t, b_t)
+     - C(a_f, b_f) | C(a_f, b_t) | C(a_t, b_f)
+   * - DIMxS
+     - C(a_t, b_t)
+     - C(a_f, b_f) & C(a_f, b_t) & C(a_t, b_f)
+
+Once both channels hold data the DIMS rails settle to q_t = a_t & b_t and q_f = a_f | b_f. The DIMxS rails settle to q_t = a_t | b_t and q_f = a_f & b_f, so q_t falls only when both a_t and b_t have fallen, and q_f falls when a_f or b_f has fallen. Read through the table, both give q = a & b for all four input pairs, and every DIMxS signal is the inverse of the matching DIMS signal.
+
+Demonstration block
+-------------------
+
+The demonstration block holds a 2-input AND in both styles and a four-stage weak-conditioned half-buffer (WCHB) ring, placed and routed with the kit's cells. Its benches gate CI and run on the netlist extracted from the routed block.
+
+Reset must leave data in exactly one ring stage and spacers in the other three. A four-stage WCHB ring has room for only one token, so a reset with data in stages 1 and 3 and spacers in 2 and 4 leaves every stage waiting for a neighbour and deadlocks.
+
+After reset is released, the routed ring must complete at least four cycles, so the token returns to its first stage four times. Each AND block must return the correct data for all four input pairs and a spacer after its inputs return to spacers.
+
+The generator is checked apart from the block. All 16 functions of two inputs are generated and simulated in both styles, and each must give the correct data and a spacer for all four input pairs.
+
+Status
+------
+
+The row template, the rules file and C2_X1 exist, with the C2_X1 description, netlists, layout and LEF, and C2_X1 passes the sign-off checks of the drawn views. The other four cells of release 0.1, the hardening checker, the ratio, retention, glitch and charge benches, Liberty, the Verilog model, the generator and the demonstration block are not built yet. Each is listed in ``signoff/pending`` with its reason.

@@ -1,0 +1,6 @@
+package ifneeded harc 0.1 [list apply {{dir} {
+    foreach part {util describe netlist spice access lef} {
+        source [file join $dir $part.tcl]
+    }
+    package provide harc 0.1
+}} $dir]

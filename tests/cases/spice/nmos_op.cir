@@ -1,0 +1,12 @@
+sg13_lv_nmos drain current at vgs = vds = 1.2 V
+.lib cornerMOSlv.lib mos_tt
+Vd d 0 1.2
+Vg g 0 1.2
+Xn d g 0 0 sg13_lv_nmos w=1u l=0.13u
+.control
+op
+let id = -i(Vd)
+print id
+echo "threads = $num_threads"
+.endc
+.end
