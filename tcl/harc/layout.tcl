@@ -139,6 +139,17 @@ proc ::harc::layout::plan {cell} {
                 w $width l $length]
             dict set last $type [dict create name $name right $right right_x $right_x]
         }
+        if {[llength $members] == 2} {
+            lassign [lmap name $members {dict get $place $name}] first_item second_item
+            set left [expr {max([dict get $first_item gate_x] - [dict get $first_item l] / 2.0, \
+                [dict get $second_item gate_x] - [dict get $second_item l] / 2.0)}]
+            set right [expr {min([dict get $first_item gate_x] + [dict get $first_item l] / 2.0, \
+                [dict get $second_item gate_x] + [dict get $second_item l] / 2.0)}]
+            if {$right - $left < 0.13 - 1e-9} {
+                error "harc: [dict get $cell name]: gates of column $members overlap by\
+                    [::harc::fmt [expr {max(0, $right - $left)}]] um, less than the 0.13 um poly bridge"
+            }
+        }
     }
     return $place
 }

@@ -1,0 +1,34 @@
+# HARC
+
+HARC (Hardened Asynchronous Return-to-one Cells) is a radiation-hardened cell library of C-elements and related state-holding cells for quasi-delay-insensitive datapaths on IHP SG13G2. The cells are drawn for the 3.78 um row of sg13g2_stdcell on the 0.48 um CoreSite, use the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos, abut the kit's own cells and are placed and routed by OpenROAD. Every cell is generated from Tcl: a description in `cells/` gives its ports, devices and device columns, and the same description drives the schematic netlists, the Magic layout and the LEF.
+
+The specification is in `doc/specification.rst` and the design review of the plan in `doc/design_review.rst`.
+
+## Use
+
+| Command | Does |
+|---|---|
+| `make` | builds every view of every cell: netlists, Magic layout with full DRC, GDS and LEF under `build/` |
+| `make test` | builds everything, runs sign-off and then the unit tests, which end with a line `N passed, M failed` |
+
+`make template` regenerates the template part of `rules/sg13g2_template.tcl` from the kit's LEF and GDS, and `make update-views` copies rebuilt LEF files into `views/`, where sign-off compares them with each new build.
+
+The Makefile exports `PDK=ihp-sg13g2` for every tool run, because the kit's ngspice start-up file loads its device models through that variable.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic with the kit's tech setup | layout from the kit's device generators, full DRC, GDS and LEF |
+| KLayout (Python module) | the pSD band of each cell's GDS |
+| netgen | LVS, through the sign-off command |
+| ngspice with the kit's OSDI models | every simulation |
+| OpenROAD flow scripts | the routed demonstration block (not built yet) |
+| tclsh 8.6 with tcllib | the project's code and tests (tcltest) |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off |
+
+Every tool comes from the machine or from Debian's packages, so no package had to be replaced by a nearer one. `.ci/run` installs the Debian packages it needs, checks that the machine's tools are present and runs `make test` with an empty HOME.
+
+## Sign-off
+
+`signoff run signoff/harc.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS against the schematic written from the description, extraction, LEF, originality against the kit's cells, the committed views against rebuilt ones, and, once they exist, the Liberty, the Verilog model and the routed block. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints, and no release is cut while it holds a row.
