@@ -4,7 +4,13 @@ export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RULES := rules/sg13g2_template.tcl
-PACKAGE := $(wildcard tcl/harc/*.tcl)
+DESCRIBE := tcl/harc/util.tcl tcl/harc/describe.tcl
+
+LIB_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/harc_$(corner).lib)
+DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell).tcl)
+CHARACTERISER := tcl/harc/describe.tcl tcl/harc/spice.tcl tcl/harc/characterise.tcl tcl/harc/liberty.tcl
 
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUTS := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
@@ -14,21 +20,22 @@ LEFS := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 .PHONY: all netlist layout views template unit test signoff update-views clean
 .DELETE_ON_ERROR:
 
-all: netlist views
+all: netlist views lib verilog baseline
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
 views: $(GDS) $(LEFS)
 
-build/netlist/%.spice: cells/%.tcl $(PACKAGE) scripts/netlist.tcl
+build/netlist/%.spice: cells/%.tcl $(DESCRIBE) tcl/harc/netlist.tcl scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
 
-build/mag/%.mag: cells/%.tcl $(RULES) $(PACKAGE) scripts/build_cell.tcl
+build/mag/%.mag: cells/%.tcl $(RULES) $(DESCRIBE) tcl/harc/layout.tcl scripts/build_cell.tcl
+	@mkdir -p build
 	HARC_CELL=$* $(MAGIC) scripts/build_cell.tcl > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
 	@tail -1 build/$*.layout.log
 
 # drc, gds and lef come from one Magic run
-build/gds/%.gds build/lef/%.lef: build/mag/%.mag scripts/cell_views.tcl scripts/finish_gds.py
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag tcl/harc/layout.tcl tcl/harc/lef.tcl scripts/cell_views.tcl scripts/finish_gds.py
 	HARC_CELL=$* $(MAGIC) scripts/cell_views.tcl > build/$*.views.log 2>&1 || { tail -20 build/$*.views.log; exit 1; }
 	@tail -1 build/$*.views.log
 	$(PYTHON_EXE) scripts/finish_gds.py build/gds/$*.gds $(RULES)
@@ -36,8 +43,10 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag scripts/cell_views.tcl scripts/
 template:
 	$(MAGIC) scripts/read_template.tcl
 
-update-views: $(LEFS)
+update-views: $(LEFS) $(LIBS) build/verilog/harc.v
 	cp $(LEFS) views/lef/
+	for corner in $(LIB_CORNERS); do cp build/lib/$$corner/harc_$$corner.lib views/lib/$$corner/; done
+	cp build/verilog/harc.v views/verilog/
 
 unit:
 	tclsh tests/all.tcl
@@ -45,9 +54,36 @@ unit:
 signoff: all
 	signoff run signoff/harc.toml
 
-test: unit all
+# sign-off judges the fresh build first, then the unit tests read it
+test: all
 	cat signoff/pending
 	signoff run signoff/harc.toml
+	tclsh tests/all.tcl
 
 clean:
 	rm -rf build
+
+# characterisation
+.PHONY: lib verilog baseline datasheet
+
+lib: $(LIBS)
+verilog: build/verilog/harc.v
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/harc.toml $*
+
+# one run characterises every cell at every corner
+$(LIBS) &: $(EXTRACTED) $(DESCRIPTIONS) $(LEFS) $(CHARACTERISER) scripts/characterise.tcl
+	tclsh scripts/characterise.tcl $(CELLS)
+
+build/verilog/harc.v: build/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib $(DESCRIPTIONS) tcl/harc/verilog.tcl tcl/harc/liberty.tcl scripts/verilog.tcl
+	tclsh scripts/verilog.tcl $(CELLS)
+
+# shipped-gate reference and datasheets
+baseline: build/baseline/harc_baseline_typ_1p20V_25C.lib
+
+build/baseline/harc_baseline_typ_1p20V_25C.lib: scripts/baseline.tcl $(CHARACTERISER) cells/C2_X1.tcl
+	tclsh scripts/baseline.tcl
+
+datasheet: $(LIBS) baseline
+	tclsh scripts/datasheet.tcl $(CELLS)

@@ -71,8 +71,8 @@ The plan was reviewed before any design work in three independent reviews that h
      - Metal1 pins centred on the 0.48 um platform track in cell coordinates are off track in seven rows of eight, because 3.78 um is 7.875 such pitches.
      - low
      - Pins on the 0.42 um pitch of the technology LEF (nine per row and symmetric under the flip), as in the kit's cells. Pin access is judged over every row and column phase and both orientations.
-     - ``tests/access.test`` moves the cell through every row and column phase and both orientations. The routed block repeats the check in the router.
-     - Unit test in place. Routed block not built yet.
+     - ``tests/layout.test`` moves C2_X1 through every row and column phase and both orientations with the access check of ``tests/access.test``, and needs two access points on every signal pin. The routed block repeats the check in the router.
+     - C2_X1 passes with at least two points on A and B and six on Q. Routed block not built yet.
    * - DR11
      - This machine sets PDK=sky130A, so the kit's ``.spiceinit`` loads the wrong OSDI models for every ngspice run of the project.
      - low
@@ -102,7 +102,7 @@ Three further cases were reported against the plan and worked through in the sam
      - high
      - The rule measures the shortest Activ distance between any drain region of the storage node and any drain region of its complement, whatever their diffusion types. The 1.0 um limit is kept.
      - Checker unit tests with an opposite-type test layout, one step inside and one step outside the limit.
-     - Rule changed in the specification. The checker is not built yet and is on the pending list.
+     - Rule changed in the specification and in the rules file. The checker is not built yet and is on the pending list.
    * - SR2
      - Nothing showed that the demonstration block works. A four-stage ring reset with data in stages 1 and 3 and spacers in 2 and 4 deadlocks, because every stage waits for a neighbour that cannot move. A generator that writes the wrong function also passes DRC, LVS and retention, since none of them simulates the block.
      - high

@@ -28,6 +28,10 @@ namespace eval ::harc::rules {
 # end of generated part
 
 # hardening rules, limits of the specification
+# storage_node_spacing is the least Activ edge-to-edge distance between any
+# drain of the storage node and any drain of its complement, of either
+# diffusion type, because a strike on the n+ of one and the p+ of the other
+# pushes the keeper towards the wrong state
 namespace eval ::harc::rules {
     variable storage_node_spacing_min 1.0
     variable guard_ring_width_min 0.30

@@ -1,9 +1,6 @@
-"""Adds the kit's pSD band to a cell's GDS and writes it without dates.
-
-Magic derives pSD from each p diffusion, which leaves notches against the
-full-width band of the kit's cells, and its mask hints do not survive in
-this Magic version, so the band is drawn here in KLayout.
-"""
+# Magic derives pSD from each p diffusion, which leaves notches against the
+# full-width band of the kit's cells, and its mask hints are lost on save,
+# so the band is added here; the file is written without dates to rebuild equal
 import sys
 import klayout.db as db
 
@@ -27,7 +24,10 @@ def main(gds_path, rules_path):
         sys.exit(f"finish_gds: rules file {rules_path} lacks psd_y or psd_overhang ({problem})")
 
     layout = db.Layout()
-    layout.read(gds_path)
+    try:
+        layout.read(gds_path)
+    except RuntimeError as problem:
+        sys.exit(f"finish_gds: cannot read {gds_path} ({problem})")
     tops = layout.top_cells()
     if len(tops) != 1:
         sys.exit(f"finish_gds: {gds_path} has {len(tops)} top cells, not one")
@@ -49,7 +49,7 @@ def main(gds_path, rules_path):
     top.shapes(layer).insert(region.merged())
 
     options = db.SaveLayoutOptions()
-    options.write_timestamps = False
+    options.gds2_write_timestamps = False
     layout.write(gds_path, options)
 
 

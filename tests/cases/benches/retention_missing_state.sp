@@ -1,0 +1,25 @@
+C2_X1 retention, DC operating point in every vulnerable state
+* each copy holds one state (A B stored); .nodeset starts X and Q at the
+* held value, and the operating point must keep Q within 10 % of its rail
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+
+* holding 0
+x100 vdd 0 q100 vdd 0 C2_X1
+x010 0 vdd q010 vdd 0 C2_X1
+.nodeset v(x100.x)={vdd} v(q100)=0
+.nodeset v(x010.x)={vdd} v(q010)=0
+
+* holding 1
+x101 vdd 0 q101 vdd 0 C2_X1
+.nodeset v(x101.x)=0 v(q101)={vdd}
+
+.control
+op
+let rail = v(vdd)
+let held_100 = 100 * (1 - v(q100) / rail)
+let held_010 = 100 * (1 - v(q010) / rail)
+let held_101 = 100 * v(q101) / rail
+.endc
+.end

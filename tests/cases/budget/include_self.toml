@@ -1,0 +1,1 @@
+include = "tests/cases/budget/include_self.toml"

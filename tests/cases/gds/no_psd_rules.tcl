@@ -1,0 +1,3 @@
+namespace eval ::harc::rules {
+    variable row_height 3.78
+}
