@@ -36,7 +36,7 @@ proc ::characterise_test::caseOf {pin} {
     error "no case for $pin"
 }
 
-# the measures of arcs_a.log, digested as the characteriser does
+# the measures of arcs_a.out, digested as the characteriser does
 proc ::characterise_test::digest {measures} {
     set case [caseOf A]
     return [::harc::characterise::digest $measures [dict get $case moves] [dict get $case path] 1.2 1]
@@ -104,22 +104,22 @@ test characterise-slowest-4 {no state fails} -body {
 # measures
 
 test characterise-measures-1 {a good run gives the delay and slew of both edges} -body {
-    set moves [::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a.log]]]
+    set moves [::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]]
     lmap move $moves {
         expr {[dict exists $move delay] ? [list [dict get $move delay] [dict get $move slew]] : [continue]}
     }
 } -result {{1.080832e-10 3.812009e-11} {1.332148e-10 3.802105e-11}}
 
 test characterise-measures-2 {a garbled value fails in the parser} -body {
-    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_garbled.log]]
+    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_garbled.out]]
 } -returnCodes error -match glob -result {*line 9: line does not parse as a measure: delay1*}
 
 test characterise-measures-3 {a missing measure fails} -body {
-    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_missing.log]]
+    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_missing.out]]
 } -returnCodes error -result {characterise: measure slew3 is missing}
 
 test characterise-measures-4 {a truncated log fails} -body {
-    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_truncated.log]]
+    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_truncated.out]]
 } -returnCodes error -match glob -result {characterise: measure * is missing}
 
 test characterise-measures-5 {an empty log fails} -body {
@@ -127,7 +127,7 @@ test characterise-measures-5 {an empty log fails} -body {
 } -returnCodes error -result {characterise: measure initial is missing}
 
 test characterise-measures-6 {the output 2 % short of its rail passes, and just past it fails} -body {
-    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.log]]
+    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
     set inside [dict replace $measures final1 [expr {1.2 - 0.024 + 1e-6}]]
     set past [dict replace $measures final1 [expr {1.2 - 0.024 - 1e-6}]]
     list [llength [::characterise_test::digest $inside]] \
@@ -135,7 +135,7 @@ test characterise-measures-6 {the output 2 % short of its rail passes, and just 
 } -result {4 1 {characterise: after move 1 (A to 1) the output is at 1.175999 V, not within 2 % of 1.2 V}}
 
 test characterise-measures-7 {an output that starts away from its rail fails} -body {
-    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.log]]
+    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
     ::characterise_test::digest [dict replace $measures initial 0.6]
 } -returnCodes error -match glob -result {*the output starts at 0.6 V, not at 0 V}
 

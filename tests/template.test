@@ -206,8 +206,8 @@ test template-3.9 {missing GDS fails} -body {
 } -match glob -result {1 {read_template: */cases/template/none.gds: GDS not found}}
 
 test template-3.10 {garbled GDS fails} -body {
-    ::template_test::run_failing HARC_TEMPLATE_GDS [file join $::template_test::cases garbled.gds]
-} -match glob -result {1 {read_template: */garbled.gds: no cells could be read; the file is not a GDS stream or is garbled}}
+    ::template_test::run_failing HARC_TEMPLATE_GDS [file join $::template_test::cases garbled_gds.bin]
+} -match glob -result {1 {read_template: */garbled_gds.bin: no cells could be read; the file is not a GDS stream or is garbled}}
 
 test template-3.11 {cells whose NWell tops differ by 0.01 um fail} -body {
     ::template_test::run_failing HARC_TEMPLATE_GDS [::template_test::raised_nwell_gds sg13g2_tiehi]
