@@ -54,11 +54,16 @@ unit:
 signoff: all
 	signoff run signoff/harc.toml
 
-# sign-off judges the fresh build first, then the unit tests read it
-test: all
+# sign-off judges the fresh build first, then the unit tests read it;
+# each stage prints its wall time, and the simulating ones their runs
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views && echo "stage layout: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory lib verilog && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory baseline && echo "stage baseline: $$(( $$(date +%s) - start )) s"
 	cat signoff/pending
-	signoff run signoff/harc.toml
-	tclsh tests/all.tcl
+	@start=$$(date +%s); signoff run signoff/harc.toml && echo "stage signoff: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); tclsh tests/all.tcl > build/unit.out 2>&1; status=$$?; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; cat build/unit.out; exit $$status
 
 clean:
 	rm -rf build
