@@ -264,7 +264,7 @@ test characterise-capacitance-1 {pin capacitance of A within a factor of 1.33 of
     set moves [::harc::characterise::digest $measures [dict get $case moves] [dict get $case path] $vdd 1]
     set measured [expr {[dict get [lindex $moves 1] charge] / $vdd}]
     set ratio [expr {$measured / $hand}]
-    list $status [expr {$ratio > 1 / 1.33 && $ratio < 1.33}] [format "%.2f fF by hand, %.2f fF in ngspice" \
+    list $status [expr {$ratio > 1 / 1.33 && $ratio < 1.33}] [format "%.2f fF from the device sizes, %.2f fF in ngspice" \
         [expr {$hand * 1e15}] [expr {$measured * 1e15}]]
 } -match glob -result {ok 1 *}
 
