@@ -22,12 +22,8 @@ proc ::harc::liberty::pad {depth} {
     return [string repeat $indent $depth]
 }
 
-# A table group: one row of values for each entry of the first index.
-# slews and loads may be empty for a table over one or no axis.
-proc ::harc::liberty::table {kind template first second rows depth} {
-    set lead [pad $depth]
-    set inner [pad [expr {$depth + 1}]]
-    set deep [pad [expr {$depth + 2}]]
+# rows of a table against its index, for the writer and the reader alike
+proc ::harc::liberty::shape {kind first second rows} {
     if {[llength $second]} {
         set count [llength $first]
         set width [llength $second]
@@ -43,6 +39,15 @@ proc ::harc::liberty::table {kind template first second rows depth} {
             error "liberty: $kind has a row of [llength $row] values where $width are due"
         }
     }
+}
+
+# A table group: one row of values for each entry of the first index.
+# slews and loads may be empty for a table over one or no axis.
+proc ::harc::liberty::table {kind template first second rows depth} {
+    set lead [pad $depth]
+    set inner [pad [expr {$depth + 1}]]
+    set deep [pad [expr {$depth + 2}]]
+    shape $kind $first $second $rows
     set lines [list "$lead$kind ($template) \{"]
     if {[llength $first]} {
         lappend lines "${inner}index_1 (\"[series $first]\");"
@@ -458,21 +463,7 @@ proc ::harc::liberty::readTable {library group} {
         }
         lappend rows $values
     }
-    if {[llength $loads]} {
-        set count [llength $slews]
-        set width [llength $loads]
-    } else {
-        set count 1
-        set width [expr {max(1, [llength $slews])}]
-    }
-    if {[llength $rows] != $count} {
-        error "liberty: [dict get $group kind] has [llength $rows] rows for [llength $slews] slews"
-    }
-    foreach row $rows {
-        if {[llength $row] != $width} {
-            error "liberty: [dict get $group kind] has a row of [llength $row] values where $width are due"
-        }
-    }
+    shape [dict get $group kind] $slews $loads $rows
     return [list $slews $loads $rows]
 }
 
