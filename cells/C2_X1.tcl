@@ -16,9 +16,10 @@ device mpb pmos X B n1 1.12 0.13
 device mna nmos n2 A VSS 0.74 0.13
 device mnb nmos X B n2 0.74 0.13
 
-# keeper, long and weak against the stacks
+# keeper, long and weak against the stacks; mnk at L 1.6 keeps every
+# mismatch sample of the pull-up ratio above 4 at fs_1p08V_m40C
 device mpk pmos X Q VDD 0.15 0.5
-device mnk nmos X Q VSS 0.15 1.3
+device mnk nmos X Q VSS 0.15 1.6
 
 # output inverter
 device mpo pmos Q X VDD 1.12 0.13

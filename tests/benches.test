@@ -311,7 +311,7 @@ test benches-fault-1 {the ratio fault changes only the keeper nmos length} -body
         }
     }
     set changed
-} -result {mnk l 1.3 1.23}
+} -result {mnk l 1.6 1.23}
 
 test benches-fault-2 {the ratio fault is marked as a deliberate test bug} -body {
     set channel [open [file join $::benches_test::root tests faults keeper_ratio_3v9.patch]]

@@ -13,7 +13,7 @@ test describe-1 {C2_X1 ports in order} -body {
 
 test describe-2 {C2_X1 keeper NMOS is long} -body {
     list [dict get $c2 devices mnk l] [dict get $c2 devices mnk w] [dict get $c2 devices mnk drain]
-} -result {1.3 0.15 X}
+} -result {1.6 0.15 X}
 
 test describe-3 {C2_X1 next state is a C-element} -body {
     set table {}

@@ -176,6 +176,18 @@ proc ::harc::layout::gate {device} {
     return [dict get $place $device gate_x]
 }
 
+# net of a device terminal, so that labels follow the device lines
+proc ::harc::layout::terminal {device which} {
+    variable cell
+    if {$which ni {gate drain source}} {
+        error "harc: terminal $device: '$which' is not gate, drain or source"
+    }
+    if {![dict exists $cell devices $device]} {
+        error "harc: terminal: unknown device '$device'"
+    }
+    return [dict get $cell devices $device $which]
+}
+
 proc ::harc::layout::contact {device net} {
     variable place
     set item [dict get $place $device]
