@@ -28,8 +28,16 @@ namespace eval ::harc::characterise {
     # 5 % or 2 ps, so that its own runs may differ a little from these
     variable tolerance {share 0.05 floor 2e-12 margin 0.5}
 
+    # Midpoints are simulated in one interval of each axis, the last of the
+    # slews and the first of the loads, the only ones where C2_X1 bent at
+    # any corner; a bend found there adds the midpoint to the arc's index.
+    variable checked {slew end load 0}
+
     variable mostWorkers 8
     variable runs 0
+
+    # active-low controls and the output value their low level forces
+    variable controls {RESET_B 0 SET_B 1}
     variable busy 0.0
 }
 
@@ -240,20 +248,78 @@ proc ::harc::characterise::route {cell start goal} {
     error "characterise: [dict get $cell name]: no path reaches $goal"
 }
 
-# states of the other inputs in which the pin moving to edge makes the
-# output move to edge, each as {vector before, in input order}
+# states of the other inputs in which the pin moving to edge moves the
+# output, each as {vector before, in input order}
 proc ::harc::characterise::sides {cell pin edge} {
     set at [lsearch -exact [inputs $cell] $pin]
     set found {}
     foreach state [states $cell] {
         lassign $state vector stored
-        if {[lindex $vector $at] != 1 - $edge || $stored != 1 - $edge} continue
+        if {[lindex $vector $at] != 1 - $edge} continue
         set moved [lreplace $vector $at $at $edge]
-        if {[following $cell $moved $stored] == $edge} {
+        set next [following $cell $moved $stored]
+        if {$next ne "" && $next != $stored} {
             lappend found $vector
         }
     }
-    return $found
+    return [lsort -unique $found]
+}
+
+# the output edge that the pin moving to edge gives; empty where it never
+# moves the output, and an error where it moves it both ways
+proc ::harc::characterise::outputEdge {cell pin edge} {
+    set at [lsearch -exact [inputs $cell] $pin]
+    set found {}
+    foreach state [states $cell] {
+        lassign $state vector stored
+        if {[lindex $vector $at] != 1 - $edge} continue
+        set next [following $cell [lreplace $vector $at $at $edge] $stored]
+        if {$next ne "" && $next != $stored} {
+            lappend found $next
+        }
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] > 1} {
+        error "characterise: [dict get $cell name]: $pin moving to $edge moves the output both ways, and non-unate pins are not handled"
+    }
+    return [lindex $found 0]
+}
+
+# Control pins follow the kit's names: RESET_B low must force the output
+# to 0 and SET_B low to 1, whatever the other inputs and the stored value.
+# Their forcing edge is a clear or preset arc, the other edge a release.
+proc ::harc::characterise::control {cell pin} {
+    variable controls
+    if {![dict exists $controls $pin]} {
+        return ""
+    }
+    set forced [dict get $controls $pin]
+    set names [inputs $cell]
+    set at [lsearch -exact $names $pin]
+    foreach vector [vectors [llength $names]] {
+        if {[lindex $vector $at] != 0} continue
+        foreach stored {0 1} {
+            if {[following $cell $vector $stored] ne $forced} {
+                error "characterise: [dict get $cell name]: $pin low does not force the output to $forced at [join $vector {}] with $stored stored"
+            }
+        }
+    }
+    return $forced
+}
+
+# timing type and sense of the arc from pin moving to edge
+proc ::harc::characterise::arcKind {cell pin edge} {
+    set output [outputEdge $cell $pin $edge]
+    if {$output eq ""} {
+        error "characterise: [dict get $cell name]: $pin moving to $edge never moves the output"
+    }
+    set sense [expr {$output == $edge ? "positive_unate" : "negative_unate"}]
+    set forced [control $cell $pin]
+    set type combinational
+    if {$forced ne "" && $edge == 0} {
+        set type [expr {$forced ? "preset" : "clear"}]
+    }
+    return [dict create output $output sense $sense type $type]
 }
 
 # a Liberty condition on the other inputs that holds in exactly the given
@@ -280,10 +346,12 @@ proc ::harc::characterise::condition {cell pin vectors} {
     return [join [lmap term $terms {string cat ( $term )}] |]
 }
 
-# One case for each pin and side state: power-up, the moves to the rising
-# side state, the pin's rise, the moves to the falling side state and the
-# pin's fall. A pin with several side states for an edge gets a case for
-# each, and its table takes the slowest.
+# One case for each pin and side state: power-up, the moves to the side
+# state of the pin's rise, its rise, the moves to the side state of its fall
+# and its fall. A pin with several side states for an edge gets a case for
+# each; the first is the pin's main case and the table of an arc takes the
+# slowest of its cases. A pin that only one edge of moves the output is
+# moved back at the end, so that both of its edges give a capacitance.
 proc ::harc::characterise::cases {cell} {
     set names [inputs $cell]
     set found {}
@@ -292,6 +360,9 @@ proc ::harc::characterise::cases {cell} {
         set rises [sides $cell $pin 1]
         set falls [sides $cell $pin 0]
         set count [expr {max([llength $rises], [llength $falls])}]
+        if {!$count} {
+            error "characterise: [dict get $cell name]: $pin never moves the output"
+        }
         for {set index 0} {$index < $count} {incr index} {
             set path {}
             set state ""
@@ -299,13 +370,25 @@ proc ::harc::characterise::cases {cell} {
             foreach edge {1 0} list [list $rises $falls] {
                 if {![llength $list]} continue
                 set vector [lindex $list [expr {$index % [llength $list]}]]
-                set start [list $vector [expr {1 - $edge}]]
+                set output [outputEdge $cell $pin $edge]
+                set start [list $vector [expr {1 - $output}]]
                 set path [concat [lrange $path 0 end-1] [route $cell $state $start]]
-                set state [list [lreplace $vector $at $at $edge] $edge]
+                set state [list [lreplace $vector $at $at $edge] $output]
                 lappend path $state
                 lappend measured [expr {[llength $path] - 2}]
             }
-            lappend found [dict create pin $pin path $path \
+            set edges {}
+            foreach before [lrange $path 0 end-1] after [lrange $path 1 end] {
+                if {[lindex $before 0 $at] != [lindex $after 0 $at]} {
+                    lappend edges [lindex $after 0 $at]
+                }
+            }
+            if {[llength [lsort -unique $edges]] < 2} {
+                lassign [lindex $path end] vector stored
+                set back [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
+                lappend path [list $back [following $cell $back $stored]]
+            }
+            lappend found [dict create pin $pin path $path main [expr {$index == 0}] \
                 moves [moves $cell $path $measured] \
                 when [dict create 1 [condition $cell $pin $rises] 0 [condition $cell $pin $falls]]]
         }
@@ -313,7 +396,8 @@ proc ::harc::characterise::cases {cell} {
     return $found
 }
 
-# each step of a path moves one input
+# each step of a path moves one input; output is the edge of the output
+# where the move switches it
 proc ::harc::characterise::moves {cell path measured} {
     set names [inputs $cell]
     set found {}
@@ -328,8 +412,8 @@ proc ::harc::characterise::moves {cell path measured} {
         set name [lindex $changed 0]
         set at [lsearch -exact $names $name]
         lappend found [dict create pin $name edge [lindex $new $at] before $old stored $stored \
-            switches [expr {$stored != $next}] measured [expr {$index in $measured}] \
-            side [condition $cell $name [list $old]]]
+            switches [expr {$stored != $next}] output [expr {$stored != $next ? $next : ""}] \
+            measured [expr {$index in $measured}] side [condition $cell $name [list $old]]]
         incr index
     }
     return $found
@@ -433,18 +517,20 @@ proc ::harc::characterise::measures {moves kit output supply} {
     foreach move $moves {
         set next [expr {$index + 1}]
         set pin [node [dict get $move pin]]
-        set word [expr {[dict get $move edge] ? "rise" : "fall"}]
-        set way [string toupper $word]
-        set input [expr {[dict get $kit input_threshold_pct_$word] / 100.0}]
-        set middle [expr {[dict get $kit output_threshold_pct_$word] / 100.0}]
-        set lower [expr {[dict get $kit slew_lower_threshold_pct_$word] / 100.0}]
-        set upper [expr {[dict get $kit slew_upper_threshold_pct_$word] / 100.0}]
         if {[dict get $move measured]} {
-            set from [expr {[dict get $move edge] ? $lower : $upper}]
-            set to [expr {[dict get $move edge] ? $upper : $lower}]
+            set word [expr {[dict get $move edge] ? "rise" : "fall"}]
+            set outWord [expr {[dict get $move output] ? "rise" : "fall"}]
+            set way [string toupper $word]
+            set outWay [string toupper $outWord]
+            set input [expr {[dict get $kit input_threshold_pct_$word] / 100.0}]
+            set middle [expr {[dict get $kit output_threshold_pct_$outWord] / 100.0}]
+            set lower [expr {[dict get $kit slew_lower_threshold_pct_$outWord] / 100.0}]
+            set upper [expr {[dict get $kit slew_upper_threshold_pct_$outWord] / 100.0}]
+            set from [expr {[dict get $move output] ? $lower : $upper}]
+            set to [expr {[dict get $move output] ? $upper : $lower}]
             lappend lines \
-                ".meas tran delay$index TRIG v($pin) VAL={vdd*$input} TD={t$index} $way=1 TARG v($output) VAL={vdd*$middle} TD={t$index} $way=1" \
-                ".meas tran slew$index TRIG v($output) VAL={vdd*$from} TD={t$index} $way=1 TARG v($output) VAL={vdd*$to} TD={t$index} $way=1"
+                ".meas tran delay$index TRIG v($pin) VAL={vdd*$input} TD={t$index} $way=1 TARG v($output) VAL={vdd*$middle} TD={t$index} $outWay=1" \
+                ".meas tran slew$index TRIG v($output) VAL={vdd*$from} TD={t$index} $outWay=1 TARG v($output) VAL={vdd*$to} TD={t$index} $outWay=1"
         }
         lappend lines \
             ".meas tran supply$index INTEG i(v$supply) FROM={t$index} TO={t$next}" \
@@ -698,33 +784,51 @@ proc ::harc::characterise::missed {simulated interpolated} {
     return [expr {abs($simulated - $interpolated) > $allowed}]
 }
 
-# Midpoints of the slews (at each load) and of the loads (at each slew)
-# where the straight line between two grid points misses the simulated
-# delay or slew by more than the tolerance; each is added to the index.
+# the middle of the checked interval of an index
+proc ::harc::characterise::checkedMiddle {index which} {
+    variable checked
+    set at [dict get $checked $which]
+    if {$at eq "end"} {
+        set at [expr {[llength $index] - 2}]
+    }
+    if {$at < 0 || $at > [llength $index] - 2} {
+        error "characterise: the $which index [list $index] has no interval $at"
+    }
+    return [lindex [middles $index] $at]
+}
+
+# The middle of the checked slew interval (at each load) and of the checked
+# load interval (at each slew), where the straight line between the two
+# grid points misses the simulated delay or slew by more than the
+# tolerance; each is added to the index.
 proc ::harc::characterise::bends {points slews loads} {
+    set middle [checkedMiddle $slews slew]
+    set at [lsearch -exact [middles $slews] $middle]
+    set a [lindex $slews $at]
+    set b [lindex $slews $at+1]
     set extraSlews {}
-    foreach a [lrange $slews 0 end-1] b [lrange $slews 1 end] middle [middles $slews] {
-        foreach load $loads {
-            foreach quantity {delay slew} {
-                set low [dict get $points [key $a $load] $quantity]
-                set high [dict get $points [key $b $load] $quantity]
-                set value [dict get $points [key $middle $load] $quantity]
-                if {[missed $value [expr {($low + $high) / 2.0}]]} {
-                    lappend extraSlews $middle
-                }
+    foreach load $loads {
+        foreach quantity {delay slew} {
+            set low [dict get $points [key $a $load] $quantity]
+            set high [dict get $points [key $b $load] $quantity]
+            set value [dict get $points [key $middle $load] $quantity]
+            if {[missed $value [expr {($low + $high) / 2.0}]]} {
+                lappend extraSlews $middle
             }
         }
     }
+    set middle [checkedMiddle $loads load]
+    set at [lsearch -exact [middles $loads] $middle]
+    set a [lindex $loads $at]
+    set b [lindex $loads $at+1]
     set extraLoads {}
-    foreach a [lrange $loads 0 end-1] b [lrange $loads 1 end] middle [middles $loads] {
-        foreach slew $slews {
-            foreach quantity {delay slew} {
-                set low [dict get $points [key $slew $a] $quantity]
-                set high [dict get $points [key $slew $b] $quantity]
-                set value [dict get $points [key $slew $middle] $quantity]
-                if {[missed $value [expr {($low + $high) / 2.0}]]} {
-                    lappend extraLoads $middle
-                }
+    foreach slew $slews {
+        foreach quantity {delay slew} {
+            set low [dict get $points [key $slew $a] $quantity]
+            set high [dict get $points [key $slew $b] $quantity]
+            set value [dict get $points [key $slew $middle] $quantity]
+            if {[missed $value [expr {($low + $high) / 2.0}]]} {
+                lappend extraLoads $middle
             }
         }
     }
@@ -737,21 +841,11 @@ proc ::harc::characterise::merge {index extra} {
 
 # characterisation
 
+# each characterising process has its own folder, so that two of them
+# (make -j runs lib and baseline together) never share a worker folder
 proc ::harc::characterise::folder {} {
     variable root
-    return [file join $root build characterise]
-}
-
-proc ::harc::characterise::gridRuns {slews loads timeUnit loadUnit} {
-    set runs {}
-    foreach slew $slews {
-        foreach load $loads {
-            lappend runs [list [key $slew $load] [dict create \
-                slew [format %.6g [expr {$slew * $timeUnit}]] \
-                load [format %.6g [expr {$load * $loadUnit}]]]]
-        }
-    }
-    return $runs
+    return [file join $root build characterise run-[pid]]
 }
 
 # Runs are spread into chunks, each one ngspice process. Taking every
@@ -822,8 +916,6 @@ proc ::harc::characterise::simulate {jobs {singles {}}} {
     return [list $found [lmap measures $alone {lindex $measures 0}]]
 }
 
-# Liberty data of every cell at every corner: a dict of corner and
-# {conventions, cells}, with each cell's timing, power and leakage.
 # a cell's description and extracted netlist, or those given for a
 # reference circuit that is not one of the library's cells
 proc ::harc::characterise::origin {name given what} {
@@ -837,10 +929,68 @@ proc ::harc::characterise::origin {name given what} {
     return [file join $root build extracted $name.spice]
 }
 
+# the grid of a case in index units: every slew and load, and for a main
+# case also the checked midpoints of each axis
+proc ::harc::characterise::grid {slews loads main} {
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    if {$main} {
+        set middle [checkedMiddle $slews slew]
+        foreach load $loads {
+            lappend points [list $middle $load]
+        }
+        set middle [checkedMiddle $loads load]
+        foreach slew $slews {
+            lappend points [list $slew $middle]
+        }
+    }
+    return $points
+}
+
+proc ::harc::characterise::runsAt {points timeUnit loadUnit} {
+    return [lmap point $points {
+        lassign $point slew load
+        list [key $slew $load] [dict create \
+            slew [format %.6g [expr {$slew * $timeUnit}]] \
+            load [format %.6g [expr {$load * $loadUnit}]]]
+    }]
+}
+
+# Planned ngspice runs of characterising the named cells at the given
+# corners (default all three), from their cases and the kit's index: each
+# case at most its grid and the points that the bends of its arcs can add
+# (one midpoint of each axis), and one leakage run for each cell.
+proc ::harc::characterise::planned {names {only ""} {given {}}} {
+    variable corners
+    set selected [expr {$only eq "" ? [dict keys $corners] : $only}]
+    set total 0
+    foreach corner $selected {
+        if {![dict exists $corners $corner]} {
+            error "characterise: unknown corner '$corner', expected one of [join [dict keys $corners] {, }]"
+        }
+        set kit [conventions [kitLibrary $corner]]
+        set slews [dict get $kit delay slews]
+        set loads [dict get $kit delay loads]
+        set most [expr {([llength $slews] + 1) * ([llength $loads] + 1)}]
+        foreach name $names {
+            set cell [origin $name $given cell]
+            incr total [expr {[llength [cases $cell]] * $most + 1}]
+        }
+    }
+    return $total
+}
+
+# Liberty data of every cell at every corner: a dict of corner and
+# {conventions, cells}, with each cell's timing, power and leakage.
 proc ::harc::characterise::run {names {only ""} {given {}}} {
     variable corners
     variable root
     set selected [expr {$only eq "" ? [dict keys $corners] : $only}]
+    file delete -force [folder]
     set jobs {}
     set leakageTasks {}
     set context {}
@@ -860,10 +1010,6 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
         set loadUnit [scale [dict get $kit capacitive_load_unit]]
         set slews [dict get $kit delay slews]
         set loads [dict get $kit delay loads]
-        set grid [concat \
-            [gridRuns $slews $loads $timeUnit $loadUnit] \
-            [gridRuns [middles $slews] $loads $timeUnit $loadUnit] \
-            [gridRuns $slews [middles $loads] $timeUnit $loadUnit]]
         foreach name $names {
             set cell [origin $name $given cell]
             set netlist [origin $name $given netlist]
@@ -874,7 +1020,7 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
                 lappend jobs [dict create corner $corner cell $name case $case deck $deck \
                     moves [dict get $case moves] path [dict get $case path] \
                     vdd [dict get $setting vdd] derate [dict get $kit slew_derate_from_library] \
-                    runs $grid]
+                    runs [runsAt [grid $slews $loads [dict get $case main]] $timeUnit $loadUnit]]
             }
             set deck [file join [folder] decks $corner $name-leakage.cir]
             set leakage [leakageDeck $cell $corner $netlist]
@@ -888,39 +1034,47 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
     lassign [simulate $jobs [lmap task $leakageTasks {dict filter $task key deck require}]] \
         results leakageResults
 
-    # points where the delay bends, and their crossings
+    # bends of each arc, from the midpoints of its main case
     set extra {}
-    set index 0
-    foreach job $jobs {
+    foreach job $jobs points $results {
+        if {![dict get $job case main]} continue
         set kit [dict get $context [dict get $job corner] kit]
-        set points [lindex $results $index]
         foreach edge {1 0} {
             set move [measuredMove [dict get $job moves] $edge]
             if {$move eq ""} continue
             set edgePoints [dict map {key moves} $points {lindex $moves $move}]
-            lassign [bends $edgePoints [dict get $kit delay slews] [dict get $kit delay loads]] slews loads
-            dict set extra $index $edge [list $slews $loads]
+            set arc [list [dict get $job corner] [dict get $job cell] [dict get $job case pin] \
+                [dict get [lindex [dict get $job moves] $move] output]]
+            dict set extra $arc [bends $edgePoints [dict get $kit delay slews] [dict get $kit delay loads]]
         }
-        incr index
     }
+
+    # every case of an arc runs at the points its bends added
     set second {}
     set index 0
-    foreach job $jobs {
+    foreach job $jobs points $results {
         set kit [dict get $context [dict get $job corner] kit]
-        set timeUnit [scale [dict get $kit time_unit]]
-        set loadUnit [scale [dict get $kit capacitive_load_unit]]
-        set runs {}
-        if {[dict exists $extra $index]} {
-            dict for {edge pair} [dict get $extra $index] {
-                lassign $pair slews loads
-                foreach run [gridRuns $slews $loads $timeUnit $loadUnit] {
-                    if {$run ni $runs} {lappend runs $run}
-                }
+        set slews [dict get $kit delay slews]
+        set loads [dict get $kit delay loads]
+        set moreSlews {}
+        set moreLoads {}
+        foreach arc [arcsOf $job] {
+            lassign [dict get $extra $arc] arcSlews arcLoads
+            lappend moreSlews {*}$arcSlews
+            lappend moreLoads {*}$arcLoads
+        }
+        set wanted {}
+        foreach point [concat \
+                [grid [lsort -real -unique $moreSlews] [merge $loads $moreLoads] 0] \
+                [grid [merge $slews $moreSlews] [lsort -real -unique $moreLoads] 0]] {
+            if {![dict exists $points [key {*}$point]] && $point ni $wanted} {
+                lappend wanted $point
             }
         }
-        if {[llength $runs]} {
+        if {[llength $wanted]} {
             lappend second $index
-            dict set job runs $runs
+            dict set job runs [runsAt $wanted [scale [dict get $kit time_unit]] \
+                [scale [dict get $kit capacitive_load_unit]]]
             lset jobs $index $job
         }
         incr index
@@ -939,24 +1093,37 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
         foreach name $names {
             set cell [origin $name $given cell]
             set owned {}
-            set index 0
-            foreach job $jobs {
+            set extras {}
+            foreach job $jobs points $results {
                 if {[dict get $job corner] eq $corner && [dict get $job cell] eq $name} {
-                    set edges [expr {[dict exists $extra $index] ? [dict get $extra $index] : {}}]
-                    lappend owned [list $job [lindex $results $index] $edges]
+                    lappend owned [list $job $points]
+                    foreach arc [arcsOf $job] {
+                        dict set extras [lrange $arc 2 3] [dict get $extra $arc]
+                    }
                 }
-                incr index
             }
             foreach task $leakageTasks measures $leakageResults {
                 if {[dict get $task corner] eq $corner && [dict get $task cell] eq $name} {
                     set leakage [leakagePower $task $measures]
                 }
             }
-            dict set data $corner cells $name [describeCell $cell $owned $leakage \
+            dict set data $corner cells $name [describeCell $cell $owned $extras $leakage \
                 [dict get $context $corner kit]]
         }
     }
     return $data
+}
+
+# arcs that a job measures, each as {corner cell pin output-edge}
+proc ::harc::characterise::arcsOf {job} {
+    set found {}
+    foreach edge {1 0} {
+        set move [measuredMove [dict get $job moves] $edge]
+        if {$move eq ""} continue
+        lappend found [list [dict get $job corner] [dict get $job cell] [dict get $job case pin] \
+            [dict get [lindex [dict get $job moves] $move] output]]
+    }
+    return $found
 }
 
 proc ::harc::characterise::measuredMove {moves edge} {
@@ -970,9 +1137,10 @@ proc ::harc::characterise::measuredMove {moves edge} {
     return ""
 }
 
-# the cell's Liberty data from its digested runs at one corner
+# the cell's Liberty data from its digested runs at one corner; extras
+# holds the added slews and loads of each arc, keyed by pin and output edge
 
-proc ::harc::characterise::describeCell {cell owned leakage kit} {
+proc ::harc::characterise::describeCell {cell owned extras leakage kit} {
     set output [output $cell]
     set slews [dict get $kit delay slews]
     set loads [dict get $kit delay loads]
@@ -981,30 +1149,25 @@ proc ::harc::characterise::describeCell {cell owned leakage kit} {
     set loadUnit [scale [dict get $kit capacitive_load_unit]]
     set first [key [lindex $slews 0] [lindex $loads 0]]
 
-    # arcs: each related pin and edge, from the slowest of its cases
+    # arcs: each related pin and output edge, from the slowest of its cases
     set arcs {}
     set byArc {}
     foreach entry $owned {
-        lassign $entry job points extra
+        lassign $entry job points
         set case [dict get $job case]
+        set pin [dict get $case pin]
         foreach edge {1 0} {
             set move [measuredMove [dict get $job moves] $edge]
             if {$move eq ""} continue
-            dict lappend byArc [list [dict get $case pin] $edge] [dict create \
+            set out [dict get [lindex [dict get $job moves] $move] output]
+            dict lappend byArc [list $pin $out] [dict create \
                 when [dict get $case when $edge] move $move points $points \
-                extra [expr {[dict exists $extra $edge] ? [dict get $extra $edge] : {{} {}}}] \
-                after [lindex [dict get $job path] $move+1]]
+                kind [arcKind $cell $pin $edge] after [lindex [dict get $job path] $move+1]]
         }
     }
     dict for {arc candidates} $byArc {
         lassign $arc pin edge
-        set extraSlews {}
-        set extraLoads {}
-        foreach candidate $candidates {
-            lassign [dict get $candidate extra] more fewer
-            lappend extraSlews {*}$more
-            lappend extraLoads {*}$fewer
-        }
+        lassign [dict get $extras $arc] extraSlews extraLoads
         set arcSlews [merge $slews $extraSlews]
         set arcLoads [merge $loads $extraLoads]
         set delays {}
@@ -1036,7 +1199,9 @@ proc ::harc::characterise::describeCell {cell owned leakage kit} {
                 dict set energies $key $energy
             }
         }
+        set kind [dict get [lindex $candidates 0] kind]
         lappend arcs [dict create pin $pin edge $edge when [dict get [lindex $candidates 0] when] \
+            sense [dict get $kind sense] type [dict get $kind type] \
             slews $arcSlews loads $arcLoads \
             delay [scaled [table $delays $arcSlews $arcLoads "$pin to $output delay"] $timeUnit] \
             slew [scaled [table $transitions $arcSlews $arcLoads "$pin to $output slew"] $timeUnit] \
@@ -1142,15 +1307,22 @@ proc ::harc::characterise::statetable {cell} {
 
 # One run holds a copy of the cell in every reachable state, each with its
 # own sources. The state that the inputs do not set is held by a nodeset
-# on the storage node.
+# on the output and on its partner in the keeper loop.
 proc ::harc::characterise::leakageDeck {cell corner netlist} {
     variable corners
     set name [dict get $cell name]
     set setting [dict get $corners $corner]
     set vdd [dict get $setting vdd]
-    set ports [ports $netlist $name]
     set output [output $cell]
     lassign [dict get $cell storage] storage complement
+    if {$output eq $complement} {
+        set inner $storage
+    } elseif {$output eq $storage} {
+        set inner $complement
+    } else {
+        error "characterise: $name stores on $storage and $complement, and the output is neither"
+    }
+    set ports [ports $netlist $name]
     set lines [list "$name leakage in every state at $corner" \
         [::harc::spice::models [dict get $setting process]] \
         ".include $netlist" \
@@ -1187,11 +1359,8 @@ proc ::harc::characterise::leakageDeck {cell corner netlist} {
             }
         }
         lappend lines "Xs$number [join $nodes] $name"
-        if {$complement ne $output} {
-            error "characterise: $name stores on $storage and $complement, and the output is not the complement"
-        }
         set held [expr {(1 - $stored) * $vdd}]
-        lappend lines ".nodeset v(xs$number.[node $storage])=$held v([node $output]_$number)=[expr {$stored * $vdd}]"
+        lappend lines ".nodeset v(xs$number.[node $inner])=$held v([node $output]_$number)=[expr {$stored * $vdd}]"
         lappend prints "let p$number = -([join $power { + }])" "print p$number" \
             "let s$number = -([join $supply { + }])" "print s$number" \
             "let q$number = v([node $output]_$number)" "print q$number"

@@ -275,7 +275,7 @@ proc ::harc::liberty::cell {cell conventions} {
         set word [expr {[dict get $arc edge] ? "rise" : "fall"}]
         set template [templateName $delay $arc]
         lappend lines "${three}timing () \{" "[pad 4]related_pin : \"[dict get $arc pin]\";" \
-            "[pad 4]timing_sense : positive_unate;" "[pad 4]timing_type : combinational;"
+            "[pad 4]timing_sense : [dict get $arc sense];" "[pad 4]timing_type : [dict get $arc type];"
         if {[dict get $arc when] ne "1"} {
             lappend lines "[pad 4]when : \"[dict get $arc when]\";"
         }

@@ -120,6 +120,17 @@ proc ::harc::verilog::delays {library name} {
     return $found
 }
 
+# 1 where the pin rises to move the output by edge, 0 where it falls
+proc ::harc::verilog::outputSense {cell pin edge} {
+    set wanted [expr {$edge eq "rise"}]
+    foreach level {1 0} {
+        if {[::harc::characterise::outputEdge $cell $pin $level] eq $wanted} {
+            return $level
+        }
+    }
+    error "verilog: [dict get $cell name]: no edge of $pin moves the output to $wanted"
+}
+
 proc ::harc::verilog::module {cell udpName delays} {
     set name [dict get $cell name]
     set inputs [ports $cell input]
@@ -137,12 +148,21 @@ proc ::harc::verilog::module {cell udpName delays} {
         set pair {}
         foreach edge {rise fall} {
             set key [list $pin $output $edge]
-            if {![dict exists $delays $key]} {
-                error "verilog: the Liberty of $name has no cell_$edge from $pin to $output"
+            if {[dict exists $delays $key]} {
+                dict set pair $edge [format %.3f [dict get $delays $key]]
             }
-            lappend pair [format %.3f [dict get $delays $key]]
         }
-        lappend lines "        ($pin => $output) = ([join $pair {, }]);"
+        if {[dict size $pair] == 2} {
+            lappend lines "        ($pin => $output) = ([dict get $pair rise], [dict get $pair fall]);"
+        } elseif {[dict size $pair] == 1} {
+            # a pin that moves the output one way only
+            set edge [lindex [dict keys $pair] 0]
+            set level [expr {$edge eq "rise" ? "1'b1" : "1'b0"}]
+            set way [expr {[outputSense $cell $pin $edge] ? "posedge" : "negedge"}]
+            lappend lines "        ($way $pin => ($output : $level)) = ([dict get $pair $edge], [dict get $pair $edge]);"
+        } else {
+            error "verilog: the Liberty of $name has no delay from $pin to $output"
+        }
     }
     lappend lines "    endspecify" "endmodule" "`endcelldefine"
     return [join $lines \n]
