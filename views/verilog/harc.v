@@ -30,8 +30,8 @@ module C2_X1 (A, B, Q);
     harc_C2_X1_state state (Q, A, B);
 
     specify
-        (A => Q) = (0.175, 0.195);
-        (B => Q) = (0.179, 0.199);
+        (A => Q) = (0.178, 0.198);
+        (B => Q) = (0.182, 0.202);
     endspecify
 endmodule
 `endcelldefine
