@@ -320,5 +320,35 @@ test benches-fault-2 {the ratio fault is marked as a deliberate test bug} -body 
     string match "deliberate test bug*" $first
 } -result 1
 
+# input fault of ACP2_X1
+
+test benches-fault-3 {the input fault exchanges only the stack gates of ACP2_X1} -body {
+    set copy [file join $::benches_test::work inputs]
+    file mkdir [file join $copy cells]
+    file copy -force [file join $::benches_test::root cells ACP2_X1.tcl] [file join $copy cells]
+    exec patch -d $copy -p1 -s < [file join $::benches_test::root tests faults acp2_inputs_swapped.patch]
+    set before [::harc::describe::load [file join $::benches_test::root cells ACP2_X1.tcl]]
+    set after [::harc::describe::load [file join $copy cells ACP2_X1.tcl]]
+    set changed {}
+    dict for {device item} [dict get $before devices] {
+        dict for {key value} $item {
+            if {[dict get $after devices $device $key] ne $value} {
+                lappend changed $device $key $value [dict get $after devices $device $key]
+            }
+        }
+    }
+    list $changed \
+        [expr {[dict keys [dict get $after devices]] eq [dict keys [dict get $before devices]]}] \
+        [expr {[dict get $after nextstate] eq [dict get $before nextstate]}] \
+        [expr {[dict remove $after devices source] eq [dict remove $before devices source]}]
+} -result {{mpa gate A B mna gate A B mnb gate B A} 1 1 1}
+
+test benches-fault-4 {the input fault is marked as a deliberate test bug} -body {
+    set channel [open [file join $::benches_test::root tests faults acp2_inputs_swapped.patch]]
+    set first [gets $channel]
+    close $channel
+    string match "deliberate test bug*" $first
+} -result 1
+
 file delete -force $::benches_test::work
 cleanupTests

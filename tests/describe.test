@@ -27,6 +27,32 @@ test describe-3 {C2_X1 next state is a C-element} -body {
     set table
 } -result {0 0 0 1 0 1 1 1}
 
+test describe-3a {C2N_X1 next state is the complement of a C-element} -body {
+    set c2n [::harc::describe::load [file join $root cells C2N_X1.tcl]]
+    set table {}
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach qn {0 1} {
+                lappend table [::harc::describe::next $c2n [dict create A $a B $b QN $qn]]
+            }
+        }
+    }
+    list [dict get $c2n storage] $table
+} -result {{QN X} {1 1 0 1 0 1 0 0}}
+
+test describe-3b {ACP2_X1 rises with A and B and falls with A} -body {
+    set acp2 [::harc::describe::load [file join $root cells ACP2_X1.tcl]]
+    set table {}
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach q {0 1} {
+                lappend table [::harc::describe::next $acp2 [dict create A $a B $b Q $q]]
+            }
+        }
+    }
+    list [dict get $acp2 storage] $table
+} -result {{X Q} {0 0 0 0 0 1 1 1}}
+
 test describe-4 {storage node and complement} -body {
     dict get $c2 storage
 } -result {X Q}

@@ -52,4 +52,62 @@ test layout-9 {committed LEF pins reach two access points everywhere} -body {
     ::harc::access::check $lef C2_X1
 } -result {}
 
+test layout-10 {C2N_X1 pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root build lef C2N_X1.lef]]
+    ::harc::access::check $lef C2N_X1
+} -result {}
+
+test layout-11 {committed C2N_X1 LEF pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root views lef C2N_X1.lef]]
+    ::harc::access::check $lef C2N_X1
+} -result {}
+
+test layout-12 {ACP2_X1 pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root build lef ACP2_X1.lef]]
+    ::harc::access::check $lef ACP2_X1
+} -result {}
+
+test layout-13 {committed ACP2_X1 LEF pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root views lef ACP2_X1.lef]]
+    ::harc::access::check $lef ACP2_X1
+} -result {}
+
+# gate extensions, with the painting recorded instead of drawn
+set acp2 [::harc::describe::load [file join $root cells ACP2_X1.tcl]]
+proc record_rects {body} {
+    rename ::harc::layout::rect ::harc::layout::rect_drawn
+    proc ::harc::layout::rect {layer x1 y1 x2 y2} {
+        lappend ::drawn [list $layer $x1 $y1 $x2 $y2]
+    }
+    set ::drawn {}
+    set ::harc::layout::place [::harc::layout::plan $::acp2]
+    catch {uplevel 1 $body} result options
+    rename ::harc::layout::rect {}
+    rename ::harc::layout::rect_drawn ::harc::layout::rect
+    return -options $options $result
+}
+
+test layout-14 {a gate is carried up from the top of its diffusion} -body {
+    record_rects {::harc::layout::gate_extend mnb 1.59}
+    lmap value [lindex $::drawn 0] {expr {[string is double $value] ? [::harc::fmt $value] : $value}}
+} -result {poly 1.175 1.22 1.305 1.59}
+
+test layout-15 {a gate is carried down from the bottom of its diffusion} -body {
+    record_rects {::harc::layout::gate_extend mnb 0.3}
+    lmap value [lindex $::drawn 0] {expr {[string is double $value] ? [::harc::fmt $value] : $value}}
+} -result {poly 1.175 0.3 1.305 0.48}
+
+test layout-16 {an extension 5 nm past the diffusion is drawn} -body {
+    record_rects {::harc::layout::gate_extend mnb 1.225}
+    lmap value [lindex $::drawn 0] {expr {[string is double $value] ? [::harc::fmt $value] : $value}}
+} -result {poly 1.175 1.22 1.305 1.225}
+
+test layout-17 {an extension that ends at the diffusion edge fails} -body {
+    record_rects {::harc::layout::gate_extend mnb 1.22}
+} -returnCodes error -result {harc: gate_extend mnb: y 1.22 lies on the diffusion}
+
+test layout-18 {an extension of an unknown device fails} -body {
+    record_rects {::harc::layout::gate_extend mnz 1.59}
+} -returnCodes error -result {harc: gate_extend: unknown device 'mnz'}
+
 cleanupTests

@@ -231,6 +231,27 @@ proc ::harc::layout::polycontact {x y} {
     rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# gate poly of one device carried past its diffusion to y, for a contact
+# that lands beside the end of a gate without a column bridge
+proc ::harc::layout::gate_extend {device y} {
+    variable place
+    if {![dict exists $place $device]} {
+        error "harc: gate_extend: unknown device '$device'"
+    }
+    set item [dict get $place $device]
+    set left [expr {[dict get $item gate_x] - [dict get $item l] / 2.0}]
+    set right [expr {[dict get $item gate_x] + [dict get $item l] / 2.0}]
+    set top [::harc::snap [expr {[dict get $item y] + [dict get $item w] / 2.0}]]
+    set bottom [::harc::snap [expr {[dict get $item y] - [dict get $item w] / 2.0}]]
+    if {$y > $top} {
+        rect poly $left $top $right $y
+    } elseif {$y < $bottom} {
+        rect poly $left $y $right $bottom
+    } else {
+        error "harc: gate_extend $device: y $y lies on the diffusion"
+    }
+}
+
 proc ::harc::layout::pin {net x1 y1 x2 y2} {
     variable pins
     rect metal1 $x1 $y1 $x2 $y2
