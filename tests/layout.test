@@ -22,7 +22,7 @@ test layout-2 {stack shares the storage node contact with the keeper} -body {
 
 test layout-3 {output inverter on its own column of supply contacts} -body {
     list [dict get $plan mpo left] [dict get $plan mno left] [dict get $plan mpo left_x] [dict get $plan mno left_x]
-} -result {VDD VSS 3.235 3.235}
+} -result {VDD VSS 3.535 3.535}
 
 test layout-4 {an nmos as wide as the band fits} -body {
     set cell [::harc::describe::load [file join $cases fits.tcl]]

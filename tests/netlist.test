@@ -10,7 +10,7 @@ set c2 [::harc::describe::load [file join $root cells C2_X1.tcl]]
 test netlist-1 {spice subcircuit line and keeper} -body {
     set text [::harc::netlist::text $c2 spice]
     list [regexp -line {^\.subckt C2_X1 A B Q VDD VSS$} $text] \
-        [regexp -line {^Xmnk X Q VSS VSS sg13_lv_nmos w=150n l=1300n ng=1 m=1$} $text] \
+        [regexp -line {^Xmnk X Q VSS VSS sg13_lv_nmos w=150n l=1600n ng=1 m=1$} $text] \
         [regexp -line {^Xmpk X Q VDD VDD sg13_lv_pmos w=150n l=500n ng=1 m=1$} $text]
 } -result {1 1 1}
 

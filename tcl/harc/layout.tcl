@@ -532,7 +532,11 @@ proc ::harc::layout::drc_count {} {
     drc check
     drc catchup
     set total 0
-    foreach {cell count} [drc listall count] {
+    foreach entry [drc listall count] {
+        lassign $entry cell count
+        if {![string is integer -strict $count]} {
+            error "harc: Magic's DRC count '$entry' cannot be read"
+        }
         incr total $count
     }
     return $total
