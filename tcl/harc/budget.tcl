@@ -2,19 +2,34 @@ namespace eval ::harc::budget {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable cap 7000
 
-    # ngspice runs of each CI stage; benches are counted from the sign-off
+    # ngspice runs of the CI stages that are not counted from the
     # configuration. characterisation is the counted 803 runs of C2_X1 at
-    # three corners and 267 of the shipped-gate reference at typ; hardening
-    # keeps the plan's figure until its benches exist
+    # three corners and 267 of the shipped-gate reference at typ
     variable stages {
         unit 22
         layout 0
         extraction 0
         characterisation 1070
         block 0
-        hardening 3600
     }
     variable required {unit layout extraction characterisation block benches hardening}
+    variable counted {benches hardening}
+
+    # Hardening benches of CI, for every vulnerable state of every cell.
+    # Widths and the frontier are in ps, charges in fC. The charge search
+    # doubles from start to the first upset, then bisects until the bracket
+    # is within resolution (a share of its lower end) of the least upset.
+    variable hardening {
+        corners {typ_1p20V_25C slow_1p08V_125C}
+        heights 10
+        widths {2 5 10 20 50 100 200}
+        frontier {from 1 to 200 step 1}
+        charge {start 0.5 cap 100 resolution 0.02}
+    }
+}
+
+if {[info commands ::harc::describe::load] eq ""} {
+    source [file join [file dirname [info script]] describe.tcl]
 }
 
 # sign-off configuration
@@ -172,13 +187,18 @@ proc ::harc::budget::arrayItem {item text} {
 
 # run counts
 
+# a corner may be set in the configuration and again in its include, as
+# the Liberty corners are, and is one corner
 proc ::harc::budget::cornerNames {config} {
     set names {}
     foreach corner [dictValue [dict get $config arrays] corner] {
         if {![dict exists $corner name]} {
             error "budget: a corner has no name"
         }
-        lappend names [dict get $corner name]
+        set name [dict get $corner name]
+        if {$name ni $names} {
+            lappend names $name
+        }
     }
     if {![llength $names]} {
         error "budget: the configuration has no corners"
@@ -189,10 +209,8 @@ proc ::harc::budget::cornerNames {config} {
 # the corners at which a spec row runs its bench
 proc ::harc::budget::rowCorners {config row} {
     set all [cornerNames $config]
-    foreach key {at samples} {
-        if {[dict exists $row $key]} {
-            error "budget: spec row [dictValue $row name] sets $key, which this count does not cover"
-        }
+    if {[dict exists $row at]} {
+        error "budget: spec row [dictValue $row name] sets at, which this count does not cover"
     }
     if {![dict exists $row corners]} {
         return $all
@@ -205,12 +223,26 @@ proc ::harc::budget::rowCorners {config row} {
     return [dict get $row corners]
 }
 
+# mismatch samples of a spec row, or 0 for a row without samples
+proc ::harc::budget::rowSamples {row} {
+    if {![dict exists $row samples]} {
+        return 0
+    }
+    set samples [dict get $row samples]
+    if {![string is digit -strict $samples] || [scan $samples %d] < 1} {
+        error "budget: spec row [dictValue $row name] has samples = '$samples', which is not a positive whole number"
+    }
+    return [scan $samples %d]
+}
+
 # Every bench deck is one ngspice run at each corner that one of its rows
-# asks for, and a bench that no row reads runs at every corner. Each fault
-# that fails a spec row runs that row's bench again at the row's corners.
+# without samples asks for, and a bench that no row reads runs at every
+# corner. A row with samples runs each sample at each of its corners on its
+# own. Each fault that fails a spec row runs that row again.
 proc ::harc::budget::benchRuns {config} {
     set arrays [dict get $config arrays]
     set benches [dict create]
+    set read {}
     foreach bench [dictValue $arrays bench] {
         if {![dict exists $bench name]} {
             error "budget: a bench has no name"
@@ -219,22 +251,31 @@ proc ::harc::budget::benchRuns {config} {
     }
 
     set rows [dict create]
+    set sampled 0
     foreach row [dictValue $arrays spec] {
         if {![dict exists $row name] || ![dict exists $row figure]} {
             error "budget: a spec row has no name or no figure"
         }
         set name [dict get $row name]
         set corners [rowCorners $config $row]
-        dict set rows $name $corners
+        set samples [rowSamples $row]
         set bench [lindex [split [dict get $row figure] .] 0]
-        if {[dict exists $benches $bench]} {
-            dict set benches $bench [lsort -unique [concat [dict get $benches $bench] $corners]]
+        lappend read $bench
+        if {$samples} {
+            set runs [expr {$samples * [llength $corners]}]
+            incr sampled $runs
+        } else {
+            set runs [llength $corners]
+            if {[dict exists $benches $bench]} {
+                dict set benches $bench [lsort -unique [concat [dict get $benches $bench] $corners]]
+            }
         }
+        dict set rows $name $runs
     }
 
-    set runs 0
+    set runs $sampled
     dict for {bench corners} $benches {
-        if {![llength $corners]} {
+        if {$bench ni $read} {
             set corners [cornerNames $config]
         }
         incr runs [llength $corners]
@@ -248,27 +289,237 @@ proc ::harc::budget::benchRuns {config} {
             if {![dict exists $rows $row]} {
                 error "budget: fault [dictValue $fault name] fails spec row '$row', which does not exist"
             }
-            incr runs [llength [dict get $rows $row]]
+            incr runs [dict get $rows $row]
         }
     }
     return $runs
 }
 
-# Adds the stage counts to the bench runs. The result is a dict of every
-# stage's count and the total; a missing or garbled count, or a total above
-# the cap, is an error.
-proc ::harc::budget::total {config {stages ""} {cap ""}} {
+# hardening
+
+# states {vector held} in which neither stack drives, so that the stored
+# value holds only through the keeper; vectors are in input order
+proc ::harc::budget::vulnerable {cell} {
+    set inputs [cellInputs $cell]
+    set output [lindex [dict get $cell nextstate] 0]
+    set found {}
+    for {set code 0} {$code < 2 ** [llength $inputs]} {incr code} {
+        set vector [levels $code [llength $inputs]]
+        if {[following $cell $inputs $vector $output 0] == 0
+                && [following $cell $inputs $vector $output 1] == 1} {
+            lappend found [list $vector 0] [list $vector 1]
+        }
+    }
+    return $found
+}
+
+# inputs whose flip in the state drives the next state to the complement
+# of the held value
+proc ::harc::budget::glitches {cell state} {
+    lassign $state vector held
+    set inputs [cellInputs $cell]
+    set output [lindex [dict get $cell nextstate] 0]
+    set found {}
+    foreach input $inputs {
+        set at [lsearch -exact $inputs $input]
+        set flipped [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
+        if {[following $cell $inputs $flipped $output $held] != $held} {
+            lappend found $input
+        }
+    }
+    return $found
+}
+
+proc ::harc::budget::cellInputs {cell} {
+    set found {}
+    dict for {port kind} [dict get $cell ports] {
+        if {$kind eq "input"} {
+            lappend found $port
+        }
+    }
+    if {![llength $found]} {
+        error "budget: [dict get $cell name] has no input"
+    }
+    return $found
+}
+
+proc ::harc::budget::levels {code count} {
+    set vector {}
+    for {set at [expr {$count - 1}]} {$at >= 0} {incr at -1} {
+        lappend vector [expr {($code >> $at) & 1}]
+    }
+    return $vector
+}
+
+proc ::harc::budget::following {cell inputs vector output held} {
+    set values [dict create $output $held]
+    foreach input $inputs level $vector {
+        dict set values $input $level
+    }
+    return [expr {[::harc::describe::next $cell $values] ? 1 : 0}]
+}
+
+# runs of a bisection for the first of count ordered points that upsets,
+# where none upsetting is also an outcome
+proc ::harc::budget::searchRuns {count} {
+    set runs 0
+    while {2 ** $runs < $count + 1} {
+        incr runs
+    }
+    return $runs
+}
+
+# Most runs of the charge search on one node: doubling from start up to
+# the cap, then a bisection of the bracket. An upset at start is reported
+# as at most start, and no upset at the cap as none up to the cap, so
+# neither needs a bisection.
+proc ::harc::budget::chargeRuns {charge} {
+    dict with charge {}
+    set steps {}
+    for {set value $start} {$value < $cap} {set value [expr {$value * 2.0}]} {
+        lappend steps $value
+    }
+    lappend steps $cap
+    set most [llength $steps]
+    for {set at 1} {$at < [llength $steps]} {incr at} {
+        set low [lindex $steps $at-1]
+        set width [expr {[lindex $steps $at] - $low}]
+        set runs [expr {$at + 1}]
+        while {$width > $resolution * $low} {
+            set width [expr {$width / 2.0}]
+            incr runs
+        }
+        set most [expr {max($most, $runs)}]
+    }
+    return $most
+}
+
+proc ::harc::budget::checkHardening {config parameters} {
+    foreach key {corners heights widths frontier charge} {
+        if {![dict exists $parameters $key]} {
+            error "budget: the hardening parameters have no $key"
+        }
+    }
+    set all [cornerNames $config]
+    if {![llength [dict get $parameters corners]]} {
+        error "budget: the hardening parameters name no corner"
+    }
+    foreach corner [dict get $parameters corners] {
+        if {$corner ni $all} {
+            error "budget: hardening corner '$corner' is not configured"
+        }
+    }
+    set heights [dict get $parameters heights]
+    if {![string is digit -strict $heights] || [scan $heights %d] < 1} {
+        error "budget: hardening heights '$heights' is not a positive whole number"
+    }
+    if {![llength [dict get $parameters widths]]} {
+        error "budget: the hardening parameters have no width"
+    }
+    foreach width [dict get $parameters widths] {
+        positive "hardening width" $width
+    }
+    foreach {part keys} {frontier {from to step} charge {start cap resolution}} {
+        foreach key $keys {
+            if {![dict exists $parameters $part $key]} {
+                error "budget: the hardening $part has no $key"
+            }
+            positive "hardening $part $key" [dict get $parameters $part $key]
+        }
+    }
+    dict with parameters frontier {
+        if {$from >= $to} {
+            error "budget: the hardening frontier runs from $from to $to ps"
+        }
+    }
+    dict with parameters charge {
+        if {$start >= $cap || $resolution >= 1} {
+            error "budget: the charge search from $start to $cap fC at a resolution of $resolution cannot run"
+        }
+    }
+}
+
+proc ::harc::budget::positive {what value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "budget: $what '$value' is not a positive number"
+    }
+}
+
+# Glitch and charge runs of every cell in [library] cells, read from its
+# description in the folder. Each glitch input of each vulnerable state
+# takes the coarse grid, a bisection over the heights at each width, and a
+# bisection of the width at full height; each vulnerable state takes the
+# charge search on the storage node and on its complement.
+proc ::harc::budget::hardeningRuns {config {descriptions ""} {parameters ""}} {
+    variable root
+    if {$descriptions eq ""} {
+        set descriptions [file join $root cells]
+    }
+    if {$parameters eq ""} {
+        set parameters $::harc::budget::hardening
+    }
+    checkHardening $config $parameters
+    if {![dict exists $config tables library cells]} {
+        error "budget: the configuration has no \[library\] cells"
+    }
+    set names [dict get $config tables library cells]
+    if {![llength $names]} {
+        error "budget: \[library\] cells is empty"
+    }
+
+    set frontier [dict get $parameters frontier]
+    set points [expr {int(round(([dict get $frontier to] - [dict get $frontier from]) / double([dict get $frontier step]))) + 1}]
+    set glitch [expr {[llength [dict get $parameters widths]] * [searchRuns [dict get $parameters heights]] \
+        + [searchRuns $points]}]
+    set charge [chargeRuns [dict get $parameters charge]]
+
+    set runs 0
+    foreach name $names {
+        set cell [::harc::describe::load [file join $descriptions $name.tcl]]
+        set states [vulnerable $cell]
+        if {![llength $states]} {
+            error "budget: $name has no vulnerable state, so nothing of it would be hardened"
+        }
+        foreach state $states {
+            incr runs [expr {[llength [glitches $cell $state]] * $glitch + 2 * $charge}]
+        }
+    }
+    return [expr {$runs * [llength [dict get $parameters corners]]}]
+}
+
+# run totals
+
+# Adds the stage counts to the runs counted from the configuration, the
+# benches and the hardening. The result is a dict of every stage's count
+# and the total; a missing or garbled count, or a total above the cap, is
+# an error. Options: -stages, -cap, -descriptions (the folder of the cell
+# descriptions) and -hardening (the hardening parameters).
+proc ::harc::budget::total {config args} {
     variable required
-    if {$stages eq ""} {
-        set stages $::harc::budget::stages
+    variable counted
+    set options [dict create -stages $::harc::budget::stages -cap $::harc::budget::cap \
+        -descriptions "" -hardening ""]
+    if {[llength $args] % 2} {
+        error "budget: options '$args' do not come in pairs"
     }
-    if {$cap eq ""} {
-        set cap $::harc::budget::cap
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "budget: unknown option $option"
+        }
+        dict set options $option $value
     }
+    set stages [dict get $options -stages]
+    set cap [dict get $options -cap]
     if {[catch {dict size $stages}]} {
         error "budget: the stage counts are not a dict: '$stages'"
     }
+    foreach stage $counted {
+        if {[dict exists $stages $stage]} {
+            error "budget: stage $stage is counted from the configuration and cannot be given"
+        }
+    }
     dict set stages benches [benchRuns $config]
+    dict set stages hardening [hardeningRuns $config [dict get $options -descriptions] [dict get $options -hardening]]
 
     set counts [dict create]
     set sum 0

@@ -1,0 +1,23 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["C2R_X1", "ACP2_X1"]
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "fast_1p32V_m40C"
+process = "ff"
+vdd = 1.32
+temp = -40
