@@ -133,6 +133,36 @@ test access-error-8 {bad orientation} -body {
     ::harc::access::count {{0 0 1 1}} 1.44 3.78 0 FX
 } -returnCodes error -result {orientation "FX" must be N, FS, FN, S or a boolean}
 
+test access-error-9 {a SIZE line without BY fails} -body {
+    ::harc::access::test::lef size_garbled
+} -returnCodes error -match glob -result {*size_garbled.lef:8: cannot parse SIZE of macro harc_size_garbled in "SIZE 1.44 XY 3.78 ;"}
+
+test access-error-12 {a SIZE line with a fifth word for its semicolon fails} -body {
+    ::harc::access::test::lef size_unclosed
+} -returnCodes error -match glob -result {*size_unclosed.lef:8: cannot parse SIZE of macro harc_size_unclosed in "SIZE 1.44 BY 3.78 0.48"}
+
+test access-error-10 {a SIZE of zero width fails} -body {
+    ::harc::access::test::lef zero_width
+} -returnCodes error -match glob -result {*zero_width.lef:8: SIZE of macro harc_zero_width is not positive}
+
+test access-error-11 {a minimum of zero passes every pin, and one below fails} -body {
+    set library [::harc::access::test::lef bar]
+    list [::harc::access::check $library harc_bar 0] \
+        [catch {::harc::access::check $library harc_bar -1} message] $message
+} -result {{} 1 {minimum access count "-1" must be a non-negative integer}}
+
+# covered skips shapes that do not reach into the box only to save time. A
+# skipped shape cannot hold any piece of the box, and its edges would only
+# cut the pieces finer, so keeping every shape gives the same answer. The
+# shapes beyond the box here have edges across its span either way.
+test access-union-3 {shapes beyond the box leave the answer alone} -body {
+    set halves {{0 0 50 100} {50 0 100 100}}
+    set beyond {{20 100 80 300} {-90 30 0 70} {100 -40 160 0} {30 -80 70 -10}}
+    list [::harc::access::covered $halves 0 0 100 100] \
+        [::harc::access::covered [concat $halves $beyond] 0 0 100 100] \
+        [::harc::access::covered [concat [lrange $halves 0 0] $beyond] 0 0 100 100]
+} -result {1 1 0}
+
 test access-kit-1 {sg13g2_inv_1 pin A} -constraints kitLef -body {
     set library [::harc::access::read_lef [file join $::env(PDK_ROOT) \
             ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]

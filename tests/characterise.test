@@ -81,6 +81,14 @@ test characterise-arcs-4 {a condition over every state of the other inputs is 1}
         [::harc::characterise::condition $cell B {{0 0}}]
 } -result {1 B !A}
 
+test characterise-arcs-5 {the measured move of each edge, not the first measured move} -body {
+    set moves [dict get [::characterise_test::caseOf A] moves]
+    set unmeasured [lmap move $moves {dict replace $move measured 0}]
+    list [::harc::characterise::measuredMove $moves 1] [::harc::characterise::measuredMove $moves 0] \
+        [::harc::characterise::measuredMove [lrange $moves 0 1] 0] \
+        [::harc::characterise::measuredMove $unmeasured 1]
+} -result {1 3 {} {}}
+
 # worst state
 
 test characterise-slowest-1 {the larger value wins, in either order} -body {
@@ -92,6 +100,11 @@ test characterise-slowest-2 {negative delays compare as numbers} -body {
     list [::harc::characterise::slowest {first -0.02 second -0.01}] \
         [::harc::characterise::slowest {second -0.01 first -0.02}]
 } -result {{second -0.01} {second -0.01}}
+
+test characterise-slowest-5 {of equal values the first is kept, in either order} -body {
+    list [::harc::characterise::slowest {first 0.3 second 0.3}] \
+        [::harc::characterise::slowest {second 0.3 first 0.3}]
+} -result {{first 0.3} {second 0.3}}
 
 test characterise-slowest-3 {a value that is not a number fails} -body {
     ::harc::characterise::slowest {first 0.2 second 0.3x}
@@ -138,6 +151,13 @@ test characterise-measures-7 {an output that starts away from its rail fails} -b
     set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
     ::characterise_test::digest [dict replace $measures initial 0.6]
 } -returnCodes error -match glob -result {*the output starts at 0.6 V, not at 0 V}
+
+test characterise-measures-8 {a slew of zero fails, and the least positive slew passes} -body {
+    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
+    set least [::characterise_test::digest [dict replace $measures slew1 1e-15]]
+    list [dict get [lindex $least 1] slew] \
+        [catch {::characterise_test::digest [dict replace $measures slew1 0]} message] $message
+} -result {1e-15 1 {characterise: move 1 gives a slew of 0 s}}
 
 # tables
 
@@ -201,6 +221,14 @@ test characterise-kit-2 {a kit that is not there fails} -body {
 test characterise-kit-3 {an unknown corner fails} -body {
     ::harc::characterise::run C2_X1 nokit
 } -returnCodes error -match glob -result {*unknown corner 'nokit'*}
+
+# The search for the reference cell can never give 0 when it reads a
+# library. The head of the file ends at its first cell, so a file that
+# opens with the reference cell has an empty head and fails on its units
+# first.
+test characterise-kit-4 {a file that opens with the reference cell fails on its head} -body {
+    ::harc::characterise::conventions [file join $::characterise_test::cases reference_first.lib]
+} -returnCodes error -match glob -result {characterise: *reference_first.lib has no time_unit}
 
 # pool
 

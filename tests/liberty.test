@@ -143,6 +143,24 @@ test liberty-read-5 {a missing file fails} -body {
     ::harc::liberty::read [::liberty_test::case no_such.lib]
 } -returnCodes error -match glob -result {liberty: cannot read *no_such.lib}
 
+test liberty-read-6 {two library groups fail} -body {
+    ::harc::liberty::parse "library (one) \{ time_unit : \"1ns\" ; \}\nlibrary (two) \{ time_unit : \"1ns\" ; \}" two.lib
+} -returnCodes error -result {liberty: two.lib does not hold one library group}
+
+test liberty-read-7 {one group that is not a library fails} -body {
+    ::harc::liberty::parse "cell (C2_X1) \{ area : 16.3296 ; \}" cell.lib
+} -returnCodes error -result {liberty: cell.lib does not hold one library group}
+
+# at the first entry of each index the value is the table's own corner:
+# 0.1 + 2 x 0.0186 + 3 x 0.001 + 10 x 0.0186 x 0.001 = 0.140386
+test liberty-interpolate-5 {the first entry of each index is inside, and just below it is refused} -body {
+    set library [::harc::liberty::read [::liberty_test::case nominal.lib]]
+    set table [::liberty_test::rise $library]
+    list [format %.6f [::harc::liberty::interpolate $table 0.0186 0.001]] \
+        [catch {::harc::liberty::interpolate $table 0.01859 0.001} message] $message \
+        [catch {::harc::liberty::interpolate $table 0.0186 0.00099}]
+} -result {0.140386 1 {liberty: slew 0.01859 lies outside the index 0.0186 to 0.3294} 1}
+
 # the Verilog model's state
 
 test liberty-udp-1 {the UDP rows hold exactly where the inputs differ} -body {
