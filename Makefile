@@ -12,6 +12,8 @@ LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/harc_$(corner).lib)
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell).tcl)
 CHARACTERISER := tcl/harc/describe.tcl tcl/harc/spice.tcl tcl/harc/characterise.tcl tcl/harc/liberty.tcl
 
+BASELINE := build/baseline/harc_baseline_typ_1p20V_25C.lib
+
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUTS := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
@@ -20,7 +22,7 @@ LEFS := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 .PHONY: all netlist layout views template unit test signoff update-views clean
 .DELETE_ON_ERROR:
 
-all: netlist views lib verilog baseline
+all: netlist views lib verilog
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -43,10 +45,12 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag tcl/harc/layout.tcl tcl/harc/le
 template:
 	$(MAGIC) scripts/read_template.tcl
 
-update-views: $(LEFS) $(LIBS) build/verilog/harc.v
+update-views: $(LEFS) $(LIBS) build/verilog/harc.v $(BASELINE)
 	cp $(LEFS) views/lef/
 	for corner in $(LIB_CORNERS); do cp build/lib/$$corner/harc_$$corner.lib views/lib/$$corner/; done
 	cp build/verilog/harc.v views/verilog/
+	mkdir -p views/baseline
+	cp $(BASELINE) views/baseline/
 
 unit:
 	tclsh tests/all.tcl
@@ -55,11 +59,12 @@ signoff: all
 	signoff run signoff/harc.toml
 
 # sign-off judges the fresh build first, then the unit tests read it;
-# each stage prints its wall time, and the simulating ones their runs
+# each stage prints its wall time, and the simulating ones their runs.
+# The shipped-gate reference is committed in views/baseline and is not
+# rebuilt here.
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views && echo "stage layout: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib verilog && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory baseline && echo "stage baseline: $$(( $$(date +%s) - start )) s"
 	cat signoff/pending
 	@start=$$(date +%s); signoff run signoff/harc.toml && echo "stage signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); tclsh tests/all.tcl > build/unit.out 2>&1; status=$$?; \
@@ -84,11 +89,13 @@ $(LIBS) &: $(EXTRACTED) $(DESCRIPTIONS) $(LEFS) $(CHARACTERISER) scripts/charact
 build/verilog/harc.v: build/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib $(DESCRIPTIONS) tcl/harc/verilog.tcl tcl/harc/liberty.tcl scripts/verilog.tcl
 	tclsh scripts/verilog.tcl $(CELLS)
 
-# shipped-gate reference and datasheets
-baseline: build/baseline/harc_baseline_typ_1p20V_25C.lib
+# shipped-gate reference, made outside CI and committed by update-views
+baseline: $(BASELINE)
 
-build/baseline/harc_baseline_typ_1p20V_25C.lib: scripts/baseline.tcl $(CHARACTERISER) cells/C2_X1.tcl
-	tclsh scripts/baseline.tcl
+$(BASELINE): scripts/baseline.tcl $(CHARACTERISER) $(DESCRIPTIONS)
+	tclsh scripts/baseline.tcl $(CELLS)
 
-datasheet: $(LIBS) baseline
-	tclsh scripts/datasheet.tcl $(CELLS)
+# datasheets are written from a clean tree; DATASHEET_OPTIONS=--uncommitted
+# allows a tree with changes, and the datasheet says so
+datasheet: $(LIBS)
+	tclsh scripts/datasheet.tcl $(DATASHEET_OPTIONS) $(CELLS)

@@ -1,23 +1,28 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util describe characterise liberty datasheet} {
+foreach part {util describe characterise liberty budget datasheet} {
     source [file join $root tcl harc $part.tcl]
 }
+source [file join $root scripts baseline.tcl]
 ::harc::load_rules
 
 set corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
-if {![llength $argv]} {
-    puts stderr "usage: tclsh scripts/datasheet.tcl CELL ..."
+set reference views/baseline/harc_baseline_typ_1p20V_25C.lib
+set uncommitted 0
+if {[lindex $argv 0] eq "--uncommitted"} {
+    set uncommitted 1
+    set argv [lrange $argv 1 end]
+}
+if {![llength $argv] || [string match -* [lindex $argv 0]]} {
+    puts stderr "usage: tclsh scripts/datasheet.tcl ?--uncommitted? CELL ..."
     exit 2
 }
 
 if {[catch {
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    set baseline_library [::harc::liberty::read [file join $root build baseline harc_baseline_typ_1p20V_25C.lib]]
-    set baseline [::harc::datasheet::figures $baseline_library C2_BASE]
-    set spec [::harc::datasheet::spec_values [file join $root build signoff harc spec values.csv]]
+    set commit [::harc::datasheet::commit $root $uncommitted]
+    set baseline_library [::harc::liberty::read [file join $root $reference]]
+    set config [::harc::budget::readConfig [file join $root signoff harc.toml]]
+    set values [::harc::datasheet::spec_values [file join $root build signoff harc spec values.csv]]
+    set options [expr {$uncommitted ? "--uncommitted " : ""}]
     foreach name $argv {
         set cell [::harc::describe::load [file join $root cells $name.tcl]]
         set libraries {}
@@ -25,15 +30,20 @@ if {[catch {
             set library [::harc::liberty::read [file join $root build lib $corner harc_$corner.lib]]
             dict set libraries $corner [::harc::datasheet::figures $library $name]
         }
+        set baseline [::harc::datasheet::figures $baseline_library ${name}_BASE]
+        set equivalent [dict create \
+            function [dict get [::harc::baseline::equivalent $name] function] \
+            gates [::harc::baseline::gateNames $name]]
+        set spec [::harc::datasheet::specRows $config $values $name]
         set sources [dict create \
-            datasheet "tclsh scripts/datasheet.tcl [join $argv] (make datasheet) at commit $commit" \
-            lib "the Liberty files of tclsh scripts/characterise.tcl (make lib) at commit $commit" \
-            spec "signoff run signoff/harc.toml at commit $commit" \
-            baseline "tclsh scripts/baseline.tcl (make baseline) at commit $commit"]
+            datasheet "tclsh scripts/datasheet.tcl $options[join $argv] (make datasheet) at commit $commit" \
+            lib "the Liberty files that make datasheet rebuilds at commit $commit" \
+            spec "signoff run signoff/harc.toml on the build at commit $commit" \
+            baseline "the committed reference $reference, written by tclsh scripts/baseline.tcl (make baseline)"]
         set path [file join $root doc datasheets $name.md]
         ::harc::characterise::write $path \
-            [::harc::datasheet::text $cell $corners $libraries $baseline $spec $sources]
-        puts "wrote doc/datasheets/$name.md"
+            [::harc::datasheet::text $cell $corners $libraries $baseline $equivalent $spec $sources]
+        puts "wrote doc/datasheets/$name.md at commit $commit"
     }
 } message]} {
     puts stderr $message

@@ -16,6 +16,10 @@ proc ::tcltest::cleanupTestsHook {} {
 }
 array set totals {passed 0 failed 0}
 
-runAllTests
+# a file that stops before its end counts no test, so it fails the run
+set broken [runAllTests]
+if {$broken && $totals(failed) == 0} {
+    puts "a test file stopped before its end; see above"
+}
 puts "$totals(passed) passed, $totals(failed) failed"
-exit [expr {$totals(failed) > 0}]
+exit [expr {$totals(failed) > 0 || $broken}]

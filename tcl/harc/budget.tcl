@@ -3,10 +3,11 @@ namespace eval ::harc::budget {
     variable cap 7000
 
     # ngspice runs of the CI stages that are not counted from the
-    # configuration. characterisation is the counted 803 runs of C2_X1 at
+    # configuration. unit holds the six function checks of the shipped-gate
+    # equivalents. characterisation is the counted 803 runs of C2_X1 at
     # three corners and 267 of the shipped-gate reference at typ
     variable stages {
-        unit 22
+        unit 28
         layout 0
         extraction 0
         characterisation 1070

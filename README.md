@@ -8,7 +8,7 @@ The specification is in `doc/specification.rst` and the design review of the pla
 
 | Command | Does |
 |---|---|
-| `make` | builds every view of every cell under `build/`: netlists, Magic layout with full DRC, GDS, LEF, the extracted netlist, Liberty at three corners, the Verilog model and the shipped-gate reference |
+| `make` | builds every view of every cell under `build/`: netlists, Magic layout with full DRC, GDS, LEF, the extracted netlist, Liberty at three corners and the Verilog model |
 | `make test` | builds everything, runs sign-off and then the unit tests, which end with a line `N passed, M failed` |
 
 Further targets:
@@ -16,10 +16,10 @@ Further targets:
 | Target | Does |
 |---|---|
 | `make lib`, `make verilog` | characterisation in ngspice on the netlist that `signoff extract` writes, and the Verilog model from the typical Liberty |
-| `make baseline` | the shipped-gate C-element, Q = NAND(NAND(A, B), O21AI(A, B, Q)), characterised at typ as the reference |
-| `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the reference and the last sign-off run |
+| `make baseline` | the shipped-gate equivalent CELL_BASE of every cell, checked against the cell's function in ngspice and characterised at typ into `build/baseline/`; it runs outside CI |
+| `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the committed shipped-gate reference and the last sign-off run, at a clean commit (`DATASHEET_OPTIONS=--uncommitted` allows a changed tree and says so in each datasheet) |
 | `make template` | the template part of `rules/sg13g2_template.tcl`, read again from the kit's LEF and GDS |
-| `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build |
+| `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build, and the shipped-gate reference into `views/baseline/` |
 
 The Makefile exports `PDK=ihp-sg13g2` for every tool run, because the kit's ngspice start-up file loads its device models through that variable.
 
