@@ -18,61 +18,61 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - Glitches are PWL sources with strictly increasing times. Each edge takes the smaller of 2 ps and the width, and the plateau is the width less one edge. The deck writer refuses a negative plateau, and a failed run is reported as failed.
      - Unit test that simulates the 1, 2 and 3 ps sources alone and checks the peak and the half-height width within 0.1 ps. A planted negative plateau must fail, and every full-grid row must be monotone.
-     - Deck writer and its test not built yet.
+     - Hardening study, a later issue. The deck writer and its test are not built yet.
    * - DR2
      - A keeper NMOS of W 0.15 um and L 0.5 um against two series PMOS of 1.12 um gives a ratio of 3.1 at typ, 2.0 at fs_1p08V_m40C and 1.3 for a three-high stack, below the 4x keeper rule.
      - high
      - The keeper NMOS starts at L 1.3 um for two-high and 2.2 um for three-high stacks. A DC ratio bench covers every cell at all five corners, and the cell widths were estimated again.
      - Ratio bench at five corners with a limit of 4. A copy sized for a ratio of 3.9 must fail.
-     - The 1.3 um keeper NMOS length is in the C2_X1 description. The ratio bench is not built yet.
+     - Covered for C2_X1. Its keeper NMOS is at L 1.6 um so that every mismatch sample holds. The bench ``benches/keeper_ratio.sp`` is the spec row keeper_ratio at all five corners and the row keeper_ratio_mismatch over 30 samples at fs_1p08V_m40C, and the fault keeper_ratio_3v9 (keeper NMOS at L 1.23 um) must fail keeper_ratio. ``tests/benches.test`` compares the bench with a hand estimate at fs_1p08V_m40C. The other release 0.1 cells need their own rows when they are built.
    * - DR3
      - At the planned counts the hardening benches take about 190 core-minutes (14,400 glitch runs and 3,900 charge runs at 0.6 s each). That is 94 minutes on 2 cores, which breaks the 60-minute CI limit before the rest of the flow is counted.
      - high
      - CI is capped at about 7,000 ngspice runs. The CI benches run at typ and slow only, each worker keeps one batched ngspice process (about 0.3 s a run), and the hardening report reads the sign-off figures instead of simulating them again.
      - Unit test that sums the planned runs of every CI stage and fails above the cap. Every stage logs its run count and core-seconds.
-     - Run-count test not built yet.
+     - Covered by ``tests/budget.test``. The bench stage is counted from the sign-off configuration (samples included) and the hardening stage from each cell's next-state function. The characterisation stage is still a measured figure until it is counted from cells and arcs (WR1). ``make test`` prints each stage's wall time, and characterisation prints its runs and core-seconds.
    * - DR4
      - In C2H_X1 the kit's rules and two guard rings leave 1.08 um for Wn plus Wp between the substrate tie and the well tie, while C2_X1's sizes need 1.86 um. No gate can cross a ring edge.
      - high (0.2)
      - Devices folded into two fingers, gate contacts beside the devices, the NWell edge between 1.72 and 1.87 um, the ring sides counted in the cell width, and C2H_X1 characterised on its own.
      - Rules-file test that sums the vertical stack of every description, then sign-off DRC and abutment of C2H_X1.
-     - Release 0.2. C2H_X1 and the stack test are not built yet.
+     - Release 0.2. The layout plan refuses a device wider than its band (``tests/layout.test``), but C2H_X1, its guard rings and the stack sum are not built yet.
    * - DR5
      - With states keyed to the output pin, every glitch on C2N_X1 pushes QN toward the value it already holds, so no run can upset it and the cell is reported immune. ACP2_X1 cannot hold 011, and its 010 is forced by A.
      - medium-high
      - States are keyed by the stored C-element value and derived from each cell's next-state function. The bench checks the output before the glitch and fails the run if it is off its rail.
      - Unit test that every listed glitch flips the next state. A C2N_X1 run at full height and 200 ps must upset, and the pre-glitch check must fail on ACP2_X1 in state 011.
-     - Glitch bench and its test not built yet.
+     - Hardening study, a later issue. The run budget derives the vulnerable states and glitch inputs from the next-state function, and ``tests/budget.test`` checks them for the five release 0.1 functions. The glitch bench, the C2N_X1 run and the pre-glitch check are not built yet.
    * - DR6
      - Charge pushed at a stack node toward the other rail, against its diffusion, needs about 600 fC at p1 in state 010 and drives the node to -43 V before the cell upsets. Four of eight stack-node cases can never upset, so the bisection has no bracket.
      - medium
      - The sign follows the collecting diffusion, and a node already at the rail its diffusion pushes toward is reported not sensitive. The bisection stops at 100 fC with a "no upset up to the cap" result, and a run fails if any node leaves -0.3 V to VDD + 0.3 V.
      - State 010 at p1 must report not sensitive. X in state 100 must report a charge that direct runs at 0.95 and 1.05 times bracket.
-     - Charge bench not built yet.
+     - Hardening study, a later issue, with the search of WR4. The charge bench is not built yet.
    * - DR7
      - Fixed heights of 60 mV to 1.2 V exceed VDD at the 1.08 V corners (critical width 18 % low at slow) and stop at 91 % of VDD at fast (critical width 22 % high, on the unsafe side).
      - medium
      - Heights are fractions of the corner's VDD and end exactly at VDD. They are reported in volts and in percent.
      - The deck writer refuses a height above VDD. At each corner one direct full-rail run must match the top row of the grid.
-     - Deck writer not built yet.
+     - Hardening study, a later issue. The deck writer is not built yet.
    * - DR8
      - keeper_cut is caught only in state 101 at slow, at 8.9 us of a 10 us hold. With 1 fF more on X the output crosses at 10.04 us and the fault escapes.
      - medium
      - A DC operating point started with ``.nodeset`` in every vulnerable state at five corners, which fails at every corner with the keeper cut, and a 30 us hold at the 125 C corners.
      - keeper_cut planted alone and with 1 fF added on X. Both must fail the retention bench.
-     - Retention bench and fault not built yet.
+     - The benches ``benches/retention_dc.sp`` (every vulnerable state from ``.nodeset`` at all five corners) and ``benches/retention_hold.sp`` (30 us at the two 125 C corners) are spec rows for C2_X1, and ``tests/benches.test`` checks that each deck holds every vulnerable state at its held value. The keeper_cut fault, alone and with 1 fF on X, is not built yet.
    * - DR9
      - The widths of the coarse grid are 2 to 2.5 times apart. The typ frontier at full height (41, 34, 89 and 84 ps) is reported as 50 and 100 ps, and a source writer that doubles the width still passes a check one grid step either side.
      - medium
      - CI bisects to 1 ps in the full-height row of each state. The cross-check source is written by separate code, and its width is measured from the simulated input.
      - A deliberate-test-bug patch that doubles the applied width must fail the cross-check.
-     - Cross-check and patch not built yet.
+     - Hardening study, a later issue. The cross-check and the patch are not built yet.
    * - DR10
      - Metal1 pins centred on the 0.48 um platform track in cell coordinates are off track in seven rows of eight, because 3.78 um is 7.875 such pitches.
      - low
      - Pins on the 0.42 um pitch of the technology LEF (nine per row and symmetric under the flip), as in the kit's cells. Pin access is judged over every row and column phase and both orientations.
      - ``tests/layout.test`` moves C2_X1 through every row and column phase and both orientations with the access check of ``tests/access.test``, and needs two access points on every signal pin. The routed block repeats the check in the router.
-     - C2_X1 passes with at least two points on A and B and six on Q. Routed block not built yet.
+     - C2_X1 passes at 10 sites with at least two points on A and B and six on Q. The routed block is not built yet.
    * - DR11
      - This machine sets PDK=sky130A, so the kit's ``.spiceinit`` loads the wrong OSDI models for every ngspice run of the project.
      - low
@@ -115,3 +115,49 @@ Three further cases were reported against the plan and worked through in the sam
      - A table of rail values for spacer, false and true in both protocols, used by the generator, the protocol boundary and the benches.
      - The block and generator benches of SR2.
      - Table in the specification. Generator not built yet.
+
+Review of the release 0.1 work items
+------------------------------------
+
+After C2_X1 was built, the work items for the other four release 0.1 cells, the generator and routed block, the hardening study and the locked specification were reviewed once more, by reading, by a reviewer who had no part in them. The work items were fixed for each finding before they were started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - WR1
+     - Five cells' characterisation (about 4,000 runs from the 803 of C2_X1), their shipped-gate equivalents (about 1,300 characterisation and 3,400 hardening runs), the coarse glitch grid (about 2,700) and the critical charge (about 720) come to about 12,500 ngspice runs in each CI run, against the cap of 7,000.
+     - high
+     - The cap stands. The coarse grid finds the frontier by bisection over the ten heights at each width (at most four runs a width). The shipped-gate equivalents are characterised and hardened outside CI, into generated and committed references. The characterisation count is computed from the cells and their arcs.
+     - ``tests/budget.test`` with the new counts, and a test that bisection and the whole coarse grid give the same frontier on one cell and state.
+     - The hardening stage is computed from each cell's next-state function (2,592 runs for the five release 0.1 functions, worked by hand in ``tests/budget.test``). ``make baseline`` is out of ``make test`` and writes the reference that ``make update-views`` commits under ``views/baseline/``. The characterisation count from cells and arcs is not wired in yet, and the bisection against the whole grid belongs to the hardening study, a later issue.
+   * - WR2
+     - The locked row keeper_ratio_mismatch sets ``samples = 30``, which the run counter refused, so ``make test`` failed as soon as the lock was synced.
+     - medium
+     - A row with samples is counted as its samples times its corners.
+     - A counting case and a garbled-samples case in ``tests/budget.test``.
+     - Covered. One sample is counted, and zero or 2.5 samples fail.
+   * - WR3
+     - If RESET_B and SET_B may be released only with the inputs at the spacer, the WCHB ring cannot start, because it starts only through a C2R_X1 whose inputs are both 1 when RESET_B rises.
+     - medium
+     - Release into a switching state is a characterised arc of C2R_X1 and C2S_X1, in the Liberty and in the Verilog model, and the block names the stage that starts through it.
+     - Sign-off's arcs and logic checks on the release arcs, and the ring bench on the routed block.
+     - The datasheet derives the release table of each control from the next-state function (``tests/datasheet.test``). C2R_X1, C2S_X1 and the block are not built yet.
+   * - WR4
+     - A critical-charge bisection between 0 and 100 fC starts at 50 fC, which peaks near 0.8 mA, drives X far below ground and breaks the -0.3 V model-range rule, so no node gets a figure.
+     - high
+     - The search starts at 0.5 fC and doubles to the first upset, then bisects. The range rule applies until the output crosses VDD/2.
+     - The 0.95 and 1.05 times cross-check on X in state 100.
+     - Hardening study, a later issue. The run budget counts the search at 14 runs a node at most, with the bisection stopped within 2 % of the bracket's lower end.
+   * - WR5
+     - acp2_inputs_swapped written as a swap of A and B throughout the description also changes the next-state line, so Liberty, Verilog and layout agree and the logic check passes. A build that characterises again stops with an error, which counts as no catch.
+     - medium
+     - Fault patches change device lines only, and their build remakes only the netlists, the layout views and the extraction.
+     - The [[fault]] entries acp2_inputs_swapped and c2s_reset_inverted, each caught by the logic check.
+     - Both faults wait for ACP2_X1 and C2S_X1. The existing fault keeper_ratio_3v9 already changes one device line and rebuilds only the netlists, the views and the extraction.

@@ -273,4 +273,17 @@ test budget-hardening-13 {hardening runs of the five release 0.1 functions} -bod
     ::harc::budget::hardeningRuns $config [file join $::budget_test::root tests cases cells]
 } -result 2592
 
+# C2_X1 as the hardening plan lists it (010 up on A, 011 down on B, 100 up
+# on B, 101 down on A); C2S_X1 adds SET_B wherever the held value is 0
+test budget-hardening-14 {glitch inputs of C2_X1 and C2S_X1} -body {
+    set found {}
+    foreach name {C2_X1 C2S_X1} {
+        set cell [::harc::describe::load [file join $::budget_test::root tests cases cells $name.tcl]]
+        lappend found [lmap state [::harc::budget::vulnerable $cell] {
+            list $state [::harc::budget::glitches $cell $state]
+        }]
+    }
+    set found
+} -result {{{{{0 1} 0} A} {{{0 1} 1} B} {{{1 0} 0} B} {{{1 0} 1} A}} {{{{0 1 1} 0} {A SET_B}} {{{0 1 1} 1} B} {{{1 0 1} 0} {B SET_B}} {{{1 0 1} 1} A}}}
+
 cleanupTests
