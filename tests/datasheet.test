@@ -284,7 +284,7 @@ test datasheet-commit-2 {a changed file is refused, and named when allowed} -bod
     set channel [open [file join $folder note.txt] a]
     puts $channel two
     close $channel
-    list [catch {::harc::datasheet::commit $folder} message] [string match {*has 1 uncommitted changes at *; commit them first, or pass --uncommitted} $message] \
+    list [catch {::harc::datasheet::commit $folder} message] [string match {*has uncommitted changes in 1 file at *; commit them first, or pass --uncommitted} $message] \
         [string match {* with uncommitted changes} [::harc::datasheet::commit $folder 1]]
 } -result {1 1 1}
 
@@ -292,7 +292,7 @@ test datasheet-commit-3 {an untracked file counts as a change} -body {
     set folder [repository]
     close [open [file join $folder extra.tcl] w]
     ::harc::datasheet::commit $folder
-} -returnCodes error -match glob -result {*has 1 uncommitted changes*}
+} -returnCodes error -match glob -result {*has uncommitted changes in 1 file*}
 
 test datasheet-commit-4 {a folder outside git fails} -body {
     ::harc::datasheet::commit /

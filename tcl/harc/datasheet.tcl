@@ -21,7 +21,7 @@ proc ::harc::datasheet::commit {root {allowChanges 0}} {
     }
     if {!$allowChanges} {
         set count [llength [split $changes \n]]
-        error "datasheet: $root has $count uncommitted changes at $commit; commit them first, or pass --uncommitted"
+        error "datasheet: $root has uncommitted changes in $count [expr {$count == 1 ? "file" : "files"}] at $commit; commit them first, or pass --uncommitted"
     }
     return "$commit with uncommitted changes"
 }
