@@ -17,9 +17,11 @@ proc ::budget_test::config {name} {
 # runs at every corner, 3 runs. Fault f1 reruns r3, 2 runs, and f2 fails a
 # check of signoff's own, 0 runs.
 proc ::budget_test::stages {args} {
-    return [dict merge {unit 10 layout 0 extraction 0 characterisation 3000 block 0} $args]
+    return [dict merge {unit 10 layout 0 extraction 3000 block 0} $args]
 }
 
+# C2_X1 characterises in two cases of at most 8 x 8 points and one leakage
+# run at each of the characteriser's three corners, 3 x 129 = 387 runs.
 # The project's hardening parameters at corners a and b, on the test
 # descriptions. C2_X1 has four vulnerable states with one glitch input
 # each; each takes 7 widths of 4 runs and 8 at full height, 36 glitch
@@ -57,24 +59,24 @@ test budget-4 {an include adds its corners, benches and rows} -body {
 
 test budget-5 {the stage counts, the bench runs and the hardening runs add up} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages] -cap 7000
-} -result {unit 10 layout 0 extraction 0 characterisation 3000 block 0 benches 10 hardening 512 total 3532}
+} -result {unit 10 layout 0 extraction 3000 characterisation 387 block 0 benches 10 hardening 512 total 3919}
 
 test budget-6 {a total exactly at the cap passes} -body {
-    dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3478] -cap 7000] total
+    dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3091] -cap 7000] total
 } -result 7000
 
 test budget-7 {a total one run past the cap fails} -body {
-    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3479] -cap 7000
+    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3092] -cap 7000
 } -returnCodes error -result {budget: the CI stages plan 7001 ngspice runs, above the cap of 7000}
 
 test budget-8 {a missing stage count fails} -body {
     ::budget_test::total [::budget_test::config included] \
-        -stages [dict remove [::budget_test::stages] characterisation] -cap 7000
-} -returnCodes error -result {budget: stage characterisation has no run count}
+        -stages [dict remove [::budget_test::stages] extraction] -cap 7000
+} -returnCodes error -result {budget: stage extraction has no run count}
 
 test budget-9 {a garbled stage count fails} -body {
-    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages characterisation 3.6k] -cap 7000
-} -returnCodes error -result {budget: stage characterisation has the run count '3.6k', which is not a whole number}
+    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages extraction 3.6k] -cap 7000
+} -returnCodes error -result {budget: stage extraction has the run count '3.6k', which is not a whole number}
 
 test budget-10 {a negative stage count fails} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit -5] -cap 7000
@@ -212,6 +214,24 @@ test budget-hardening-5 {hardening runs of a test library, worked by hand} -body
     ::harc::budget::hardeningRuns [::budget_test::config hardened] \
         [file join $::budget_test::root tests cases cells]
 } -result 912
+
+test budget-characterisation-1 {characterisation is counted, never given} -body {
+    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages characterisation 1070]
+} -returnCodes error -result {budget: stage characterisation is counted from the configuration and cannot be given}
+
+test budget-characterisation-2 {characterisation grows with the cases of each library cell} -body {
+    set config [::budget_test::config included]
+    set cells [file join $::budget_test::root tests cases cells]
+    set one [::harc::budget::characterisationRuns $config $cells]
+    dict set config tables library cells {C2_X1 C2R_X1}
+    list $one [::harc::budget::characterisationRuns $config $cells]
+} -result {387 1350}
+
+test budget-characterisation-3 {a missing description fails} -body {
+    set config [::budget_test::config included]
+    dict set config tables library cells NOCELL_X1
+    ::harc::budget::characterisationRuns $config [file join $::budget_test::root tests cases cells]
+} -returnCodes error -match glob -result {harc: cell description *NOCELL_X1.tcl cannot be read}
 
 test budget-hardening-6 {hardening is counted, never given} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages hardening 3600]

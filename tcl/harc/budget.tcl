@@ -3,18 +3,16 @@ namespace eval ::harc::budget {
     variable cap 7000
 
     # ngspice runs of the CI stages that are not counted from the
-    # configuration. unit holds the six function checks of the shipped-gate
-    # equivalents. characterisation is the counted 803 runs of C2_X1 at
-    # three corners and 267 of the shipped-gate reference at typ
+    # configuration; unit holds the six function checks of the shipped-gate
+    # equivalents
     variable stages {
         unit 28
         layout 0
         extraction 0
-        characterisation 1070
         block 0
     }
     variable required {unit layout extraction characterisation block benches hardening}
-    variable counted {benches hardening}
+    variable counted {characterisation benches hardening}
 
     # Hardening benches of CI, for every vulnerable state of every cell.
     # Widths and the frontier are in ps, charges in fC. The charge search
@@ -29,8 +27,11 @@ namespace eval ::harc::budget {
     }
 }
 
-if {[info commands ::harc::describe::load] eq ""} {
-    source [file join [file dirname [info script]] describe.tcl]
+foreach {part command} {util ::harc::snap describe ::harc::describe::load spice ::harc::spice::run
+        characterise ::harc::characterise::planned} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [info script]] $part.tcl]
+    }
 }
 
 # sign-off configuration
@@ -488,6 +489,23 @@ proc ::harc::budget::hardeningRuns {config {descriptions ""} {parameters ""}} {
     return [expr {$runs * [llength [dict get $parameters corners]]}]
 }
 
+# characterisation of every library cell at the characteriser's corners
+proc ::harc::budget::characterisationRuns {config {descriptions ""}} {
+    variable root
+    if {$descriptions eq ""} {
+        set descriptions [file join $root cells]
+    }
+    if {![dict exists $config tables library cells]} {
+        error "budget: the configuration has no \[library\] cells"
+    }
+    set names [dict get $config tables library cells]
+    set given {}
+    foreach name $names {
+        dict set given $name [dict create cell [::harc::describe::load [file join $descriptions $name.tcl]] netlist ""]
+    }
+    return [::harc::characterise::planned $names "" $given]
+}
+
 # run totals
 
 # Adds the stage counts to the runs counted from the configuration, the
@@ -519,6 +537,7 @@ proc ::harc::budget::total {config args} {
             error "budget: stage $stage is counted from the configuration and cannot be given"
         }
     }
+    dict set stages characterisation [characterisationRuns $config [dict get $options -descriptions]]
     dict set stages benches [benchRuns $config]
     dict set stages hardening [hardeningRuns $config [dict get $options -descriptions] [dict get $options -hardening]]
 
