@@ -17,14 +17,19 @@ LAYOUTS := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 LEFS := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 
-.PHONY: all netlist layout views template unit test signoff update-views clean
+# C2_X1 keeps the plain bench names of the first rows
+bench_names = $(if $(filter C2_X1,$(1)),keeper_ratio retention_dc retention_hold,keeper_ratio_$(1) retention_dc_$(1) retention_hold_$(1))
+BENCH_DECKS := $(foreach cell,$(CELLS),$(foreach bench,$(call bench_names,$(cell)),build/benches/$(bench).sp))
+
+.PHONY: all netlist layout views benches template unit test signoff update-views clean
 .DELETE_ON_ERROR:
 
-all: netlist views lib verilog baseline
+all: netlist views benches lib verilog baseline
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
 views: $(GDS) $(LEFS)
+benches: $(BENCH_DECKS)
 
 build/netlist/%.spice: cells/%.tcl $(DESCRIBE) tcl/harc/netlist.tcl scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
@@ -39,6 +44,9 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag tcl/harc/layout.tcl tcl/harc/le
 	HARC_CELL=$* $(MAGIC) scripts/cell_views.tcl > build/$*.views.log 2>&1 || { tail -20 build/$*.views.log; exit 1; }
 	@tail -1 build/$*.views.log
 	$(PYTHON_EXE) scripts/finish_gds.py build/gds/$*.gds $(RULES)
+
+$(BENCH_DECKS) &: $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/benches.tcl scripts/benches.tcl
+	tclsh scripts/benches.tcl $(CELLS)
 
 template:
 	$(MAGIC) scripts/read_template.tcl
@@ -57,7 +65,7 @@ signoff: all
 # sign-off judges the fresh build first, then the unit tests read it;
 # each stage prints its wall time, and the simulating ones their runs
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views && echo "stage layout: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views benches && echo "stage layout: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib verilog && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory baseline && echo "stage baseline: $$(( $$(date +%s) - start )) s"
 	cat signoff/pending

@@ -1,17 +1,18 @@
 C2_X1 retention, DC operating point in every vulnerable state
-* each copy holds one state, named A B stored
-* .nodeset starts X and Q at the held value, and Q must settle within 10 % of its rail
+* generated from cells/C2_X1.tcl by tclsh scripts/benches.tcl C2_X1 (make benches); do not edit
+* each copy holds one state, named A B stored; .nodeset starts X and
+* Q at the held value, and Q must settle within 10 % of its rail
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
 
-* holding 0
+* Q held at 0
 x100 vdd 0 q100 vdd 0 C2_X1
 x010 0 vdd q010 vdd 0 C2_X1
 .nodeset v(x100.x)={vdd} v(q100)=0
 .nodeset v(x010.x)={vdd} v(q010)=0
 
-* holding 1
+* Q held at 1
 x101 vdd 0 q101 vdd 0 C2_X1
 x011 0 vdd q011 vdd 0 C2_X1
 .nodeset v(x101.x)=0 v(q101)={vdd}
@@ -24,7 +25,7 @@ let held_100 = 100 * (1 - v(q100) / rail)
 let held_010 = 100 * (1 - v(q010) / rail)
 let held_101 = 100 * v(q101) / rail
 let held_011 = 100 * v(q011) / rail
-let held_pct = min(min(held_100, held_010), min(held_101, held_011))
+let held_pct = min(min(min(held_100, held_010), held_101), held_011)
 print held_100 held_010 held_101 held_011 held_pct
 .endc
 .end

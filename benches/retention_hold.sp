@@ -1,18 +1,19 @@
 C2_X1 retention, 30 us hold in every vulnerable state
-* each copy holds one state, named A B stored
-* The operating point is taken with X and Q clamped at the held value by .ic
-* (no uic), and Q must then stay within 10 % of its rail for the whole hold.
+* generated from cells/C2_X1.tcl by tclsh scripts/benches.tcl C2_X1 (make benches); do not edit
+* each copy holds one state, named A B stored; the operating point is taken
+* with X and Q clamped at the held value by .ic (no uic), and
+* Q must then stay within 10 % of its rail for the whole hold
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
 
-* holding 0
+* Q held at 0
 x100 vdd 0 q100 vdd 0 C2_X1
 x010 0 vdd q010 vdd 0 C2_X1
 .ic v(x100.x)={vdd} v(q100)=0
 .ic v(x010.x)={vdd} v(q010)=0
 
-* holding 1
+* Q held at 1
 x101 vdd 0 q101 vdd 0 C2_X1
 x011 0 vdd q011 vdd 0 C2_X1
 .ic v(x101.x)=0 v(q101)={vdd}
@@ -25,7 +26,7 @@ let held_100 = 100 * (1 - vecmax(v(q100)) / rail)
 let held_010 = 100 * (1 - vecmax(v(q010)) / rail)
 let held_101 = 100 * vecmin(v(q101)) / rail
 let held_011 = 100 * vecmin(v(q011)) / rail
-let held_pct = min(min(held_100, held_010), min(held_101, held_011))
+let held_pct = min(min(min(held_100, held_010), held_101), held_011)
 print held_100 held_010 held_101 held_011 held_pct
 .endc
 .end
