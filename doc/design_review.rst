@@ -24,7 +24,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - The keeper NMOS starts at L 1.3 um for two-high and 2.2 um for three-high stacks. A DC ratio bench covers every cell at all five corners, and the cell widths were estimated again.
      - Ratio bench at five corners with a limit of 4. A copy sized for a ratio of 3.9 must fail.
-     - The 1.3 um keeper NMOS length is in the C2_X1 description. The ratio bench is not built yet.
+     - The C2_X1 keeper NMOS is at L 1.6 um. The ratio bench is generated for every cell, and keeper_ratio_3v9 fails spec row keeper_ratio.
    * - DR3
      - At the planned counts the hardening benches take about 190 core-minutes (14,400 glitch runs and 3,900 charge runs at 0.6 s each). That is 94 minutes on 2 cores, which breaks the 60-minute CI limit before the rest of the flow is counted.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - medium
      - A DC operating point started with ``.nodeset`` in every vulnerable state at five corners, which fails at every corner with the keeper cut, and a 30 us hold at the 125 C corners.
      - keeper_cut planted alone and with 1 fF added on X. Both must fail the retention bench.
-     - Retention bench and fault not built yet.
+     - Retention decks are generated for every cell. keeper_cut fails spec row retention_dc at all five corners, and keeper_cut_1ff fails retention_hold at both 125 C corners.
    * - DR9
      - The widths of the coarse grid are 2 to 2.5 times apart. The typ frontier at full height (41, 34, 89 and 84 ps) is reported as 50 and 100 ps, and a source writer that doubles the width still passes a check one grid step either side.
      - medium

@@ -253,4 +253,4 @@ The generator is checked apart from the block. All 16 functions of two inputs ar
 Status
 ------
 
-The row template, the rules file and C2_X1 exist, with the C2_X1 description, netlists, layout and LEF, and C2_X1 passes the sign-off checks of the drawn views. The other four cells of release 0.1, the hardening checker, the ratio, retention, glitch and charge benches, Liberty, the Verilog model, the generator and the demonstration block are not built yet. Each is listed in ``signoff/pending`` with its reason.
+The row template, the rules file and C2_X1 exist, with the C2_X1 description, netlists, layout and LEF, and C2_X1 passes the sign-off checks of the drawn views. The other four cells of release 0.1, the hardening checker, the glitch and charge benches, Liberty, the Verilog model, the generator and the demonstration block are not built yet. Each is listed in ``signoff/pending`` with its reason.

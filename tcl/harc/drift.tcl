@@ -21,16 +21,26 @@ proc ::harc::drift::readNetlist {path name} {
     }
     set text [read $channel]
     close $channel
-    regsub -all {\n\+} $text " " text
+
+    # continuation lines join the line they continue, which keeps its number
+    set logical {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[string index $line 0] eq "+" && [llength $logical]} {
+            lset logical end 1 "[lindex $logical end 1] [string range $line 1 end]"
+        } else {
+            lappend logical [list $lineNumber $line]
+        }
+    }
 
     set inside 0
     set found 0
     set ports {}
     set devices {}
     set capacitors {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
+    foreach entry $logical {
+        lassign $entry lineNumber line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -87,7 +97,8 @@ proc ::harc::drift::readNetlist {path name} {
 
 # Every net's level in a vulnerable state, as a fraction of VDD: supplies,
 # inputs, the storage node and its complement are set, and each device whose
-# gate turns it on carries a level across. A net that stays open fails.
+# gate turns it on carries a level across. A device that joins two levels
+# fails here, and a net left open fails where a device on the node needs it.
 proc ::harc::drift::levels {cell netlist state} {
     set name [dict get $cell name]
     set roles [::harc::benches::roles $cell]

@@ -1,0 +1,25 @@
+cell C2_X1 {Martin C-element, next state naming an input C that is not a port}
+
+port A input
+port B input
+port Q output
+port VDD power
+port VSS ground
+
+net n1 n2 X
+storage X Q
+nextstate Q {(A & B) | (Q & (A | C))}
+
+device mpa pmos n1 A VDD 1.12 0.13
+device mpb pmos X B n1 1.12 0.13
+device mna nmos n2 A VSS 0.74 0.13
+device mnb nmos X B n2 0.74 0.13
+device mpk pmos X Q VDD 0.15 0.5
+device mnk nmos X Q VSS 0.15 1.6
+device mpo pmos Q X VDD 1.12 0.13
+device mno nmos Q X VSS 0.74 0.13
+
+column mpa mna
+column mpb mnb
+column mpk mnk
+column mpo mno

@@ -15,6 +15,7 @@ Further targets:
 
 | Target | Does |
 |---|---|
+| `make benches` | the keeper ratio and retention decks of every cell, `build/benches/*.sp`, from its description; the committed copies in `benches/` are what sign-off runs, and it compares them with these |
 | `make lib`, `make verilog` | characterisation in ngspice on the netlist that `signoff extract` writes, and the Verilog model from the typical Liberty |
 | `make baseline` | the shipped-gate C-element, Q = NAND(NAND(A, B), O21AI(A, B, Q)), characterised at typ as the reference |
 | `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the reference and the last sign-off run |
