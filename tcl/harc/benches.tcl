@@ -1,6 +1,6 @@
 namespace eval ::harc::benches {
-    variable hold_time 30u
-    variable hold_step 10n
+    variable holdTime 30u
+    variable holdStep 10n
 }
 
 # cell roles
@@ -161,9 +161,10 @@ proc ::harc::benches::forcedStates {cell} {
 
 proc ::harc::benches::vulnerableStates {cell} {
     set roles [roles $cell]
+    set holding [dict get [classify $cell] holding]
     set result {}
     foreach held {0 1} {
-        foreach vector [dict get [classify $cell] holding] {
+        foreach vector $holding {
             lassign [levels $roles $held] node complement
             lappend result [dict create name [stateName $roles $vector $held] \
                 vector $vector output $held node $node complement $complement]
@@ -292,8 +293,8 @@ proc ::harc::benches::keeperRatio {cell command} {
 # One instance for each vulnerable state, started at its held value by
 # .nodeset (kind dc) or .ic (kind hold).
 proc ::harc::benches::retention {cell kind command} {
-    variable hold_time
-    variable hold_step
+    variable holdTime
+    variable holdStep
     set roles [roles $cell]
     set node [dict get $roles node]
     set complement [dict get $roles complement]
@@ -305,7 +306,7 @@ proc ::harc::benches::retention {cell kind command} {
             "* $complement at the held value, and $output must settle within 10 % of its rail"
         set start .nodeset
     } elseif {$kind eq "hold"} {
-        set lines [header $cell "retention, [string map {u " us"} $hold_time] hold in every vulnerable state" $command]
+        set lines [header $cell "retention, [string map {u " us"} $holdTime] hold in every vulnerable state" $command]
         lappend lines "* each copy holds one state, named $label; the operating point is taken" \
             "* with $node and $complement clamped at the held value by .ic (no uic), and" \
             "* $output must then stay within 10 % of its rail for the whole hold"
@@ -352,7 +353,7 @@ proc ::harc::benches::retention {cell kind command} {
     if {$kind eq "dc"} {
         lappend lines op "let rail = v(vdd)"
     } else {
-        lappend lines "tran $hold_step $hold_time" "let rail = v(vdd)\[0\]"
+        lappend lines "tran $holdStep $holdTime" "let rail = v(vdd)\[0\]"
     }
     set names {}
     foreach entry $held {
