@@ -15,6 +15,7 @@ Further targets:
 
 | Target | Does |
 |---|---|
+| `make benches` | the keeper ratio and retention decks of every cell, `build/benches/*.sp`, from its description; the committed copies in `benches/` are what sign-off runs, and it compares them with these |
 | `make lib`, `make verilog` | characterisation in ngspice on the netlist that `signoff extract` writes, and the Verilog model from the typical Liberty |
 | `make baseline` | the shipped-gate equivalent CELL_BASE of every cell, checked against the cell's function in ngspice and characterised at typ into `build/baseline/`; it runs outside CI |
 | `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the committed shipped-gate reference and the last sign-off run, at a clean commit (`DATASHEET_OPTIONS=--uncommitted` allows a changed tree and says so in each datasheet) |
