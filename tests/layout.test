@@ -52,4 +52,23 @@ test layout-9 {committed LEF pins reach two access points everywhere} -body {
     ::harc::access::check $lef C2_X1
 } -result {}
 
+set c2r [::harc::describe::load [file join $root cells C2R_X1.tcl]]
+set c2r_plan [::harc::layout::plan $c2r]
+
+test layout-c2r-1 {reset pmos shares X with the stack and VDD with the keeper} -body {
+    list [dict get $c2r_plan mpb right_x] [dict get $c2r_plan mpr left_x] [dict get $c2r_plan mpr left] \
+        [dict get $c2r_plan mpr right_x] [dict get $c2r_plan mpk left_x] [dict get $c2r_plan mpk left] \
+        [dict get $c2r_plan mnr right_x] [dict get $c2r_plan mnk left_x] [dict get $c2r_plan mnr right]
+} -result {1.495 1.495 X 2.005 2.005 VDD 2.005 2.005 X}
+
+test layout-c2r-2 {C2R_X1 pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root build lef C2R_X1.lef]]
+    ::harc::access::check $lef C2R_X1
+} -result {}
+
+test layout-c2r-3 {committed C2R_X1 LEF pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root views lef C2R_X1.lef]]
+    ::harc::access::check $lef C2R_X1
+} -result {}
+
 cleanupTests
