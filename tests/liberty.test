@@ -148,7 +148,7 @@ test liberty-read-6 {two library groups fail} -body {
 } -returnCodes error -result {liberty: two.lib does not hold one library group}
 
 test liberty-read-7 {one group that is not a library fails} -body {
-    ::harc::liberty::parse "cell (C2_X1) \{ area : 16.3296 ; \}" cell.lib
+    ::harc::liberty::parse "cell (C2_X1) \{ area : 18.144 ; \}" cell.lib
 } -returnCodes error -result {liberty: cell.lib does not hold one library group}
 
 # at the first entry of each index the value is the table's own corner:
@@ -170,6 +170,6 @@ test liberty-udp-1 {the UDP rows hold exactly where the inputs differ} -body {
 
 test liberty-area-1 {area from the LEF SIZE} -body {
     ::harc::liberty::area [file join $::liberty_test::root views lef C2_X1.lef] C2_X1
-} -result 16.3296
+} -result 18.144
 
 cleanupTests
