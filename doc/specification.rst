@@ -79,6 +79,37 @@ MUTEX2_X1 (0.2) has requests R1 and R2 and grants G1 and G2. RESET_B and SET_B a
 
 Signal pins lie on the 0.42 um Metal1 pitch of the technology LEF, as the kit's pins do. Every signal pin must cover at least two access points in every row phase, in both orientations and in all seven column phases of the Metal2 router tracks against the 0.48 um site.
 
+Timing arcs
+-----------
+
+Every arc runs from one input to the output, and each carries the condition on the other inputs under which it occurs. Where several states of the other inputs allow an arc, its table is that of the slowest. The arcs of C2_X1 and ACP2_X1 are positive unate, and those of C2N_X1 are negative unate.
+
+ACP2_X1 has arcs from A for both edges of Q and from B for the rising edge only, because B falling never moves Q. Its Verilog model gives the B path as an edge-sensitive path on the rising edge of B.
+
+RESET_B and SET_B are active low and override A and B. RESET_B falling is a clear arc (Q falls) and SET_B falling a preset arc (Q rises). Either control may be released in any input state. The release of C2R_X1 with A = B = 1 and the release of C2S_X1 with A = B = 0 move Q, and both are characterised arcs, because a WCHB ring starts through exactly this transition when its reset is released. The Liberty describes each cell with a statetable that includes the control, and the Verilog model carries the same arcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - A B
+     - C2R_X1, RESET_B rises
+     - C2S_X1, SET_B rises
+   * - 0 0
+     - Q stays 0
+     - Q falls (arc SET_B to Q, condition !A&!B)
+   * - 0 1
+     - Q stays 0
+     - Q stays 1
+   * - 1 0
+     - Q stays 0
+     - Q stays 1
+   * - 1 1
+     - Q rises (arc RESET_B to Q, condition A&B)
+     - Q stays 1
+
+Each cell is characterised at the three Liberty corners on the netlist that ``signoff extract`` writes, with the kit's index of input slew and output load (7 by 7) and its thresholds. Midpoints are simulated in the last interval of the slews and the first interval of the loads, the only intervals where C2_X1 bent at any corner. Where the straight line between two index points misses a midpoint by more than half of 5 % (or of 2 ps, where that is more), the midpoint is added to the index of that arc.
+
 Row template
 ------------
 
@@ -155,7 +186,9 @@ A cell without a guard ring reports the two ring rules as not applicable, with t
 Keeper rule
 -----------
 
-In every cell, the on-current of each stack must be at least four times the opposing current of the keeper at every corner of the corner table. Both sides of every cell are measured by a DC ratio bench (spec row ``keeper_ratio``). The skewed sf and fs corners are included because the ratio is lost first at a skewed corner.
+In every cell, the on-current of each stack must be at least four times the opposing current of the keeper at every corner of the corner table. The reset and set devices count as stacks. Both sides of every cell are measured by a DC ratio bench (spec row ``keeper_ratio`` for C2_X1 and ``keeper_ratio_CELL`` for the others). The skewed sf and fs corners are included because the ratio is lost first at a skewed corner.
+
+The ratio must also hold in every one of 30 mismatch samples at fs_1p08V_m40C, the corner where it is least (rows ``keeper_ratio_mismatch`` and ``keeper_ratio_mismatch_CELL``). Because every instance has its own mismatch, each ratio is taken from one instance: the storage node is held at VDD/2 and its complement at the rail that turns the opposing keeper device on, a first operating point is taken with the inputs at a vector that forces the output, and a second at a holding vector, where the source on the storage node carries the keeper current alone.
 
 Corners
 -------
