@@ -1,6 +1,6 @@
 # HARC
 
-HARC (Hardened Asynchronous Return-to-one Cells) is a radiation-hardened cell library of C-elements and related state-holding cells for quasi-delay-insensitive datapaths on IHP SG13G2. The cells are drawn for the 3.78 um row of sg13g2_stdcell on the 0.48 um CoreSite, use the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos, abut the kit's own cells and are placed and routed by OpenROAD. Every cell is generated from Tcl: a description in `cells/` gives its ports, devices and device columns, and the same description drives the schematic netlists, the Magic layout and the LEF.
+HARC (Hardened Asynchronous Return-to-one Cells) is a radiation-hardened cell library of C-elements and related state-holding cells for quasi-delay-insensitive datapaths on IHP SG13G2. The cells are drawn for the 3.78 um row of sg13g2_stdcell on the 0.48 um CoreSite, use the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos, abut the kit's own cells and are placed and routed by OpenROAD. Every cell is generated from Tcl: a description in `cells/` gives its ports, devices, device columns and next-state function, and the same description drives the schematic netlists, the Magic layout, the LEF, the benches, the characterisation and the Verilog model.
 
 The specification is in `doc/specification.rst` and the design review of the plan in `doc/design_review.rst`.
 
@@ -40,4 +40,4 @@ Every tool comes from the machine or from Debian's packages, so no package had t
 
 ## Sign-off
 
-`signoff run signoff/harc.toml` judges the library: DRC and abutment in the kit's KLayout deck, LVS against the schematic written from the description, extraction, LEF, originality against the kit's cells, the committed views against rebuilt ones, and, once they exist, the Liberty, the Verilog model and the routed block. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints, and no release is cut while it holds a row.
+`signoff run signoff/harc.toml` judges the library. It runs the kit's KLayout DRC on each cell and on abutted cells, LVS against the schematic written from the description, extraction, the LEF against the layout, originality against the kit's cells, the logic of each extracted cell against its Verilog model and Liberty function at a typical and a slow corner, the Liberty in OpenSTA and Yosys, fresh ngspice runs against the Liberty tables, the project's keeper ratio and retention benches as spec rows at every corner and under mismatch, the planted faults, and the committed views against rebuilt ones. The specification part of the configuration, `signoff/harc.limits.toml`, is a locked copy and is never edited here. The routed block is not built yet. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints, and no release is cut while it holds a row.
