@@ -1,4 +1,4 @@
-CELLS := C2_X1
+CELLS := C2_X1 C2S_X1
 
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -52,4 +52,136 @@ test layout-9 {committed LEF pins reach two access points everywhere} -body {
     ::harc::access::check $lef C2_X1
 } -result {}
 
+test layout-10 {C2S_X1 pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root build lef C2S_X1.lef]]
+    ::harc::access::check $lef C2S_X1
+} -result {}
+
+test layout-11 {committed C2S_X1 LEF pins reach two access points everywhere} -body {
+    set lef [::harc::access::read_lef [file join $root views lef C2S_X1.lef]]
+    ::harc::access::check $lef C2S_X1
+} -result {}
+
+# gate ties, with Magic's box and paint recorded instead of drawn
+set c2s [::harc::describe::load [file join $root cells C2S_X1.tcl]]
+set work [file join $root build tests layout-[pid]]
+file delete -force $work
+file mkdir [file join $work cells]
+file copy [file join $root cells C2S_X1.tcl] [file join $work cells]
+exec patch -d $work -p1 -s < [file join $root tests faults c2s_reset_inverted.patch]
+set c2s_fault [::harc::describe::load [file join $work cells C2S_X1.tcl]]
+
+proc painted {cell script} {
+    set ::painted {}
+    proc ::box {args} {set ::box_now [lmap value $args {string map {um ""} $value}]}
+    proc ::paint {layer} {lappend ::painted [list $layer {*}$::box_now]}
+    set ::harc::layout::cell $cell
+    set ::harc::layout::place [::harc::layout::plan $cell]
+    set ::harc::layout::ports {}
+    try {
+        namespace eval ::harc::layout $script
+    } finally {
+        rename ::box {}
+        rename ::paint {}
+    }
+    return $::painted
+}
+
+test layout-12 {tie runs poly from the gate to the port of its net} -body {
+    lindex [painted $c2s {
+        polyport S 0.92 1.36
+        polyport SET_B 0.71 1.85
+        tie mps
+    }] end
+} -result {poly 0.77 1.295 1.72 1.425}
+
+test layout-13 {a gate on another net is tied to that net's port} -body {
+    lindex [painted $c2s_fault {
+        polyport S 0.92 1.36
+        polyport SET_B 0.71 1.85
+        tie mps
+    }] end
+} -result {poly 0.56 1.785 1.72 1.915}
+
+test layout-14 {tie to a net without a port fails} -body {
+    painted $c2s {
+        polyport SET_B 0.71 1.85
+        tie mps
+    }
+} -returnCodes error -result {harc: tie mps: gate net S has no polyport}
+
+test layout-15 {a port just below the channel fails, at its edge it passes} -body {
+    list [llength [painted $c2s {polyport S 0.92 1.355; tie mps}]] [catch {
+        painted $c2s {polyport S 0.92 1.35; tie mps}
+    } message] $message
+} -result {4 1 {harc: tie mps: port of S at y 1.35 is outside the channel of its column}}
+
+test layout-16 {a port just above the channel fails, at its edge it passes} -body {
+    list [llength [painted $c2s {polyport S 0.92 1.925; tie mps}]] [catch {
+        painted $c2s {polyport S 0.92 1.93; tie mps}
+    } message] $message
+} -result {4 1 {harc: tie mps: port of S at y 1.93 is outside the channel of its column}}
+
+test layout-17 {a gate of a one-device column cannot be tied} -body {
+    set cell [::harc::describe::parse {
+        cell ONE_X1 {single}
+        port A input
+        port Y output
+        port VDD power
+        port VSS ground
+        storage Y A
+        device mp pmos Y A VDD 1.0 0.13
+        device mn nmos Y A VSS 0.6 0.13
+        column mp
+        column mn
+    }]
+    painted $cell {polyport A 1.0 1.8; tie mp}
+} -returnCodes error -result {harc: tie mp: only the gate of a two-device column reaches the channel}
+
+test layout-18 {a net gets one port} -body {
+    painted $c2s {polyport S 0.92 1.36; polyport S 0.92 1.70}
+} -returnCodes error -result {harc: polyport S: the net has a port already}
+
+# Magic's count list holds one cell and count per entry
+proc drc_counted {counts} {
+    proc ::drc {args} [list if {$args eq {listall count}} [list return $counts]]
+    proc ::select {args} {}
+    try {
+        return [::harc::layout::drc_count]
+    } finally {
+        rename ::drc {}
+        rename ::select {}
+    }
+}
+
+test layout-19 {DRC counts add up over the cells Magic lists} -body {
+    list [drc_counted {}] [drc_counted {{C2S_X1 1}}] [drc_counted {{C2S_X1 2} {C2S_X1_devices 3}}]
+} -result {0 1 5}
+
+# planted set fault
+test layout-fault-1 {the set fault moves only the set gates, not the next state} -body {
+    set changed {}
+    dict for {device item} [dict get $c2s devices] {
+        dict for {key value} $item {
+            if {[dict get $c2s_fault devices $device $key] ne $value} {
+                lappend changed $device $key $value [dict get $c2s_fault devices $device $key]
+            }
+        }
+    }
+    list $changed [expr {[dict get $c2s nextstate] eq [dict get $c2s_fault nextstate]}]
+} -result {{mps gate S SET_B mns gate S SET_B} 1}
+
+test layout-fault-2 {the set fault is marked as a deliberate test bug} -body {
+    set channel [open [file join $root tests faults c2s_reset_inverted.patch]]
+    set first [gets $channel]
+    close $channel
+    string match "deliberate test bug*" $first
+} -result 1
+
+test layout-fault-3 {the set fault leaves every device where it was} -body {
+    expr {[::harc::layout::plan $c2s] eq [::harc::layout::plan $c2s_fault]}
+} -result 1
+
+file delete -force $work
+
 cleanupTests

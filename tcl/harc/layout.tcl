@@ -2,6 +2,7 @@ namespace eval ::harc::layout {
     variable cell {}
     variable place {}
     variable shapes {}
+    variable ports {}
     variable rule
     array set rule {
         contact 0.16
@@ -11,6 +12,7 @@ namespace eval ::harc::layout {
         narrow_gate_to_contact 0.22
         narrow_width 0.30
         poly_surround 0.07
+        poly_width 0.13
         metal_surround 0.05
         metal_width 0.16
         edge_margin 0.09
@@ -231,6 +233,55 @@ proc ::harc::layout::polycontact {x y} {
     rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a polycontact where gates of one net are tied by poly
+proc ::harc::layout::polyport {net x y} {
+    variable ports
+    if {[dict exists $ports $net]} {
+        error "harc: polyport $net: the net has a port already"
+    }
+    polycontact $x $y
+    dict set ports $net [list $x $y]
+}
+
+# poly at the port's height from a device's gate to the port of its gate
+# net, so that the gate follows the net named in the device line
+proc ::harc::layout::tie {device} {
+    variable cell
+    variable place
+    variable ports
+    variable rule
+    set net [terminal $device gate]
+    if {![dict exists $ports $net]} {
+        error "harc: tie $device: gate net $net has no polyport"
+    }
+    lassign [dict get $ports $net] x y
+    set column {}
+    foreach candidate [dict get $cell columns] {
+        if {$device in [dict get $candidate devices]} {
+            set column [dict get $candidate devices]
+        }
+    }
+    if {[llength $column] != 2} {
+        error "harc: tie $device: only the gate of a two-device column reaches the channel"
+    }
+    set low 0
+    set high $::harc::rules::row_height
+    foreach member $column {
+        set item [dict get $place $member]
+        set edge [expr {[dict get $item y] + ([dict get $item type] eq "nmos" ? 1 : -1) * [dict get $item w] / 2.0}]
+        if {[dict get $item type] eq "nmos"} {set low $edge} else {set high $edge}
+    }
+    set half [expr {$rule(poly_width) / 2.0}]
+    if {$y - $half < $low + $rule(poly_surround) - 1e-9 || $y + $half > $high - $rule(poly_surround) + 1e-9} {
+        error "harc: tie $device: port of $net at y $y is outside the channel of its column"
+    }
+    set item [dict get $place $device]
+    set pad [expr {$rule(contact) / 2.0 + $rule(poly_surround)}]
+    set left [expr {min([dict get $item gate_x] - [dict get $item l] / 2.0, $x - $pad)}]
+    set right [expr {max([dict get $item gate_x] + [dict get $item l] / 2.0, $x + $pad)}]
+    rect poly $left [expr {$y - $half}] $right [expr {$y + $half}]
+}
+
 proc ::harc::layout::pin {net x1 y1 x2 y2} {
     variable pins
     rect metal1 $x1 $y1 $x2 $y2
@@ -432,9 +483,11 @@ proc ::harc::layout::build {description outdir} {
     variable cell
     variable place
     variable pins
+    variable ports
     set cell $description
     set place [plan $cell]
     set pins {}
+    set ports {}
     set name [dict get $cell name]
     set devices_cell ${name}_devices
 
@@ -511,7 +564,8 @@ proc ::harc::layout::drc_count {} {
     drc check
     drc catchup
     set total 0
-    foreach {cell count} [drc listall count] {
+    foreach entry [drc listall count] {
+        lassign $entry cell count
         incr total $count
     }
     return $total
