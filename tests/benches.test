@@ -75,7 +75,7 @@ proc ::benches_test::simulate {bench corner} {
         error "build/gds/C2_X1.gds is missing, so signoff sim has no layout to extract; make all builds it"
     }
     set text [withKit {
-        exec env -C $root signoff sim $config $bench --corner $corner 2>@1
+        exec env -C $root signoff sim $config $bench --corner $corner --samples 0 2>@1
     }]
     return [figures $text $bench $corner]
 }

@@ -73,7 +73,7 @@ test datasheet-6 {C2_X1 nominal figures from the committed typical Liberty} -bod
     set figures [::harc::datasheet::figures $library C2_X1]
     list [expr {[dict get $figures delay {A fall}] > [dict get $figures delay {A rise}]}] \
         [format %.4f [dict get $figures area]] [lsort [dict keys [dict get $figures capacitance]]]
-} -result {1 18.144 {A B}}
+} -result {1 18.1440 {A B}}
 
 # function
 

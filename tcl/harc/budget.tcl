@@ -3,10 +3,10 @@ namespace eval ::harc::budget {
     variable cap 7000
 
     # ngspice runs of the CI stages that are not counted from the
-    # configuration; unit holds the six function checks of the shipped-gate
-    # equivalents
+    # configuration; unit is the count of ngspice runs that one pass of
+    # tests/all.tcl starts, batched runs counted one by one
     variable stages {
-        unit 28
+        unit 45
         layout 0
         extraction 0
         block 0
