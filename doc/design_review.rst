@@ -24,13 +24,13 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - The keeper NMOS starts at L 1.3 um for two-high and 2.2 um for three-high stacks. A DC ratio bench covers every cell at all five corners, and the cell widths were estimated again.
      - Ratio bench at five corners with a limit of 4. A copy sized for a ratio of 3.9 must fail.
-     - The C2_X1 keeper NMOS is at L 1.6 um. The ratio bench is generated for every cell, and keeper_ratio_3v9 fails spec row keeper_ratio.
+     - Covered. Every release 0.1 cell has a ratio row at all five corners and a mismatch row over 30 samples at fs_1p08V_m40C, from generated one-instance decks. The keeper NMOS is at L 1.6 um in C2_X1 and C2N_X1, 1.7 um in C2R_X1, 2.2 um in C2S_X1 (against a three-high stack of 1.24 um) and 0.8 um in ACP2_X1. keeper_ratio_3v9 (C2_X1 keeper NMOS at L 1.23 um, 3.90 at fs_1p08V_m40C) fails keeper_ratio, and ``tests/benches.test`` compares the C2_X1 bench with a hand estimate at fs_1p08V_m40C.
    * - DR3
      - At the planned counts the hardening benches take about 190 core-minutes (14,400 glitch runs and 3,900 charge runs at 0.6 s each). That is 94 minutes on 2 cores, which breaks the 60-minute CI limit before the rest of the flow is counted.
      - high
      - CI is capped at about 7,000 ngspice runs. The CI benches run at typ and slow only, each worker keeps one batched ngspice process (about 0.3 s a run), and the hardening report reads the sign-off figures instead of simulating them again.
      - Unit test that sums the planned runs of every CI stage and fails above the cap. Every stage logs its run count and core-seconds.
-     - Covered by ``tests/budget.test``. The bench stage is counted from the sign-off configuration (samples included) and the hardening stage from each cell's next-state function. The characterisation stage is still a measured figure until it is counted from cells and arcs (WR1). ``make test`` prints each stage's wall time, and characterisation prints its runs and core-seconds.
+     - Covered by ``tests/budget.test``. Every stage except the unit tests is counted from the configuration and the cell descriptions: characterisation from each cell's cases and the kit's index, the benches from the spec rows with their samples and faults, and the hardening stage from each cell's next-state function. The unit tests are a measured count. ``make test`` prints each stage's wall time, and characterisation prints its runs and core-seconds.
    * - DR4
      - In C2H_X1 the kit's rules and two guard rings leave 1.08 um for Wn plus Wp between the substrate tie and the well tie, while C2_X1's sizes need 1.86 um. No gate can cross a ring edge.
      - high (0.2)
@@ -60,7 +60,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - medium
      - A DC operating point started with ``.nodeset`` in every vulnerable state at five corners, which fails at every corner with the keeper cut, and a 30 us hold at the 125 C corners.
      - keeper_cut planted alone and with 1 fF added on X. Both must fail the retention bench.
-     - Retention decks are generated for every cell. keeper_cut fails spec row retention_dc at all five corners, and keeper_cut_1ff fails retention_hold at both 125 C corners.
+     - Covered. Retention decks are generated for every cell and are spec rows at all five corners (DC) and at the two 125 C corners (30 us hold). keeper_cut fails retention_dc at all five corners, and keeper_cut_1ff fails retention_hold at both 125 C corners. In the present C2_X1 layout X drifts by 10 % of VDD in state 101 at slow_1p08V_125C in about 1 us with the keeper cut (``tests/drift.test``, 0.90 times the hand estimate), so the 8.9 us of the failing case no longer applies.
    * - DR9
      - The widths of the coarse grid are 2 to 2.5 times apart. The typ frontier at full height (41, 34, 89 and 84 ps) is reported as 50 and 100 ps, and a source writer that doubles the width still passes a check one grid step either side.
      - medium
@@ -72,7 +72,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - low
      - Pins on the 0.42 um pitch of the technology LEF (nine per row and symmetric under the flip), as in the kit's cells. Pin access is judged over every row and column phase and both orientations.
      - ``tests/layout.test`` moves C2_X1 through every row and column phase and both orientations with the access check of ``tests/access.test``, and needs two access points on every signal pin. The routed block repeats the check in the router.
-     - C2_X1 passes at 10 sites with at least two points on A and B and six on Q. The routed block is not built yet.
+     - Every release 0.1 cell has at least two access points on every signal pin in every phase and orientation: C2_X1 at 10 sites, C2N_X1 at 9, C2R_X1 at 11, C2S_X1 at 14 and ACP2_X1 at 8. The routed block is not built yet.
    * - DR11
      - This machine sets PDK=sky130A, so the kit's ``.spiceinit`` loads the wrong OSDI models for every ngspice run of the project.
      - low
@@ -136,7 +136,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - high
      - The cap stands. The coarse grid finds the frontier by bisection over the ten heights at each width (at most four runs a width). The shipped-gate equivalents are characterised and hardened outside CI, into generated and committed references. The characterisation count is computed from the cells and their arcs.
      - ``tests/budget.test`` with the new counts, and a test that bisection and the whole coarse grid give the same frontier on one cell and state.
-     - The hardening stage is computed from each cell's next-state function (2,592 runs for the five release 0.1 functions, worked by hand in ``tests/budget.test``). ``make baseline`` is out of ``make test`` and writes the reference that ``make update-views`` commits under ``views/baseline/``. The characterisation count from cells and arcs is not wired in yet, and the bisection against the whole grid belongs to the hardening study, a later issue.
+     - Covered for the run budget. ``tests/budget.test`` counts characterisation from the cells' cases and the kit's index (3,279 runs for the five cells), the benches from the spec rows (222) and the hardening stage by the bisection method from the next-state functions (2,592), and adds the measured 45 runs of the unit tests: 6,138 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. The comparison of bisection with the whole coarse grid belongs to the hardening study, a later issue.
    * - WR2
      - The locked row keeper_ratio_mismatch sets ``samples = 30``, which the run counter refused, so ``make test`` failed as soon as the lock was synced.
      - medium
@@ -148,7 +148,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - medium
      - Release into a switching state is a characterised arc of C2R_X1 and C2S_X1, in the Liberty and in the Verilog model, and the block names the stage that starts through it.
      - Sign-off's arcs and logic checks on the release arcs, and the ring bench on the routed block.
-     - The datasheet derives the release table of each control from the next-state function (``tests/datasheet.test``). C2R_X1, C2S_X1 and the block are not built yet.
+     - Covered for the cells. The release of C2R_X1 (RESET_B rising with A = B = 1) and of C2S_X1 (SET_B rising with A = B = 0) are characterised arcs in the Liberty and paths in the Verilog model, and sign-off's arcs and logic checks pass on both. The datasheets give the release table of each control. The block and its ring bench belong to the next issue.
    * - WR4
      - A critical-charge bisection between 0 and 100 fC starts at 50 fC, which peaks near 0.8 mA, drives X far below ground and breaks the -0.3 V model-range rule, so no node gets a figure.
      - high
@@ -160,4 +160,4 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - medium
      - Fault patches change device lines only, and their build remakes only the netlists, the layout views and the extraction.
      - The [[fault]] entries acp2_inputs_swapped and c2s_reset_inverted, each caught by the logic check.
-     - Both faults wait for ACP2_X1 and C2S_X1. The existing fault keeper_ratio_3v9 already changes one device line and rebuilds only the netlists, the views and the extraction.
+     - Covered. acp2_inputs_swapped and c2s_reset_inverted change device lines only, their builds remake the netlists, layout views and extraction of that one cell, and sign-off's logic check catches both. The layouts take the nets that the patches move from the device lines. c2s_reset_inverted moves the gates of the set devices from S to SET_B, so the set acts while SET_B is high and a set with A = B = 0 leaves Q at 0. Moving the drain of the set NMOS to Q instead did not fit the placement without a wider cell.

@@ -286,4 +286,4 @@ The generator is checked apart from the block. All 16 functions of two inputs ar
 Status
 ------
 
-The row template, the rules file and C2_X1 exist, with the C2_X1 description, netlists, layout and LEF, and C2_X1 passes the sign-off checks of the drawn views. The other four cells of release 0.1, the hardening checker, the glitch and charge benches, Liberty, the Verilog model, the generator and the demonstration block are not built yet. Each is listed in ``signoff/pending`` with its reason.
+The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The hardening checker, the glitch and charge benches, the hardening report, the generator and the demonstration block are not built yet. Each is listed in ``signoff/pending`` with its reason.
