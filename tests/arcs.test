@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 namespace eval ::arcs_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cases [file join $root tests cases arcs]
+    variable cases [file join $root tests cases cells]
     variable work [file join $root build tests arcs-[pid]]
 }
 foreach part {util describe spice characterise liberty verilog} {
@@ -12,11 +12,12 @@ foreach part {util describe spice characterise liberty verilog} {
 file delete -force $::arcs_test::work
 file mkdir $::arcs_test::work
 
-# descriptions in tests/cases/arcs follow the release 0.1 functions; their
-# sizes serve only these tests
+# the release 0.1 functions, as the descriptions in tests/cases/cells give
+# them; their devices serve only the description reader
 proc ::arcs_test::cell {name} {
     variable cases
-    return [::harc::describe::load [file join $cases $name.tcl]]
+    set file [dict get {c2n C2N_X1 c2r C2R_X1 c2s C2S_X1 acp2 ACP2_X1} $name]
+    return [::harc::describe::load [file join $cases $file.tcl]]
 }
 
 proc ::arcs_test::function {name expression ports} {
