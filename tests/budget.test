@@ -210,7 +210,7 @@ test budget-hardening-4 {most runs of the charge search} -body {
 # A glitch input takes 7 x 4 + 8 = 36 runs and a state 2 x 14 = 28.
 # C2R_X1: 6 glitch inputs and 4 states, 216 + 112 = 328 runs a corner.
 # ACP2_X1: 2 and 2, 72 + 56 = 128. Both at two corners: 912.
-test budget-hardening-5 {hardening runs of a test library, worked by hand} -body {
+test budget-hardening-5 {hardening runs of a test library against the figure worked above} -body {
     ::harc::budget::hardeningRuns [::budget_test::config hardened] \
         [file join $::budget_test::root tests cases cells]
 } -result 912

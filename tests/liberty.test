@@ -102,7 +102,7 @@ test liberty-read-1 {the case library reads, with its template index} -body {
 # The rise table holds 0.1 + 2 s + 3 c + 10 s c, which straight-line
 # interpolation along both axes gives exactly: at s = 0.0966 ns and
 # c = 0.0234 pF, 0.1 + 0.1932 + 0.0702 + 0.0226044 = 0.3860044 ns.
-test liberty-interpolate-1 {the nominal point against the hand-worked value} -body {
+test liberty-interpolate-1 {the nominal point against the value worked in the comment} -body {
     set library [::harc::liberty::read [::liberty_test::case nominal.lib]]
     format %.7f [::harc::liberty::interpolate [::liberty_test::rise $library] 0.0966 0.0234]
 } -result 0.3860044
