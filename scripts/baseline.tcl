@@ -63,6 +63,9 @@ namespace eval ::harc::baseline {
 foreach part {util describe spice characterise liberty} {
     source [file join $::harc::baseline::root tcl harc $part.tcl]
 }
+namespace eval ::harc::baseline {
+    namespace import ::harc::describe::inputs ::harc::describe::following
+}
 
 proc ::harc::baseline::kitFile {kind} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -168,22 +171,6 @@ proc ::harc::baseline::gateNames {name} {
 }
 
 # function check
-
-proc ::harc::baseline::inputs {cell} {
-    set found {}
-    dict for {port kind} [dict get $cell ports] {
-        if {$kind eq "input"} {lappend found $port}
-    }
-    return $found
-}
-
-proc ::harc::baseline::following {cell vector held} {
-    set values [dict create [lindex [dict get $cell nextstate] 0] $held]
-    foreach pin [inputs $cell] level $vector {
-        dict set values $pin $level
-    }
-    return [expr {[::harc::describe::next $cell $values] ? 1 : 0}]
-}
 
 # A walk of single-input moves, as states {vector output}, that starts at
 # the first vector that sets the output by itself and passes every vector

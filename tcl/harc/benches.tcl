@@ -1,19 +1,10 @@
 namespace eval ::harc::benches {
+    namespace import ::harc::describe::inputs
     variable holdTime 30u
     variable holdStep 10n
 }
 
 # cell roles
-
-proc ::harc::benches::inputs {cell} {
-    set inputs {}
-    dict for {port kind} [dict get $cell ports] {
-        if {$kind eq "input"} {
-            lappend inputs $port
-        }
-    }
-    return $inputs
-}
 
 # The storage node follows the output either directly (C2N_X1 stores on QN)
 # or through the output inverter (X of a Martin cell). An output named with
@@ -45,44 +36,16 @@ proc ::harc::benches::roles {cell} {
         node_inverted $inverted output_inverted [string match *N $output] inputs $inputs]
 }
 
-# every input vector, from all ones down to all zeros, first input leading
-proc ::harc::benches::vectors {count} {
-    set result {}
-    for {set code [expr {(1 << $count) - 1}]} {$code >= 0} {incr code -1} {
-        set vector {}
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend vector [expr {($code >> $bit) & 1}]
-        }
-        lappend result $vector
-    }
-    return $result
-}
-
-proc ::harc::benches::nextOutput {cell roles vector stored} {
-    set values [dict create]
-    foreach port [dict get $roles inputs] value $vector {
-        dict set values $port $value
-    }
-    dict set values [dict get $roles output] $stored
-    return [::harc::describe::next $cell $values]
-}
-
-# Sorts the input vectors by the next-state function: forcing vectors set
-# the output whatever it holds, holding vectors keep it. A vector that
-# inverts the output would oscillate and is refused.
+# Sorts the input vectors, all ones first, by the next-state function:
+# forcing vectors set the output whatever it holds, holding vectors keep
+# it. A vector that inverts the output would oscillate and is refused.
 proc ::harc::benches::classify {cell} {
     set roles [roles $cell]
     set forcing {}
     set holding {}
-    foreach vector [vectors [llength [dict get $roles inputs]]] {
-        set low [nextOutput $cell $roles $vector 0]
-        set high [nextOutput $cell $roles $vector 1]
-        foreach value [list $low $high] {
-            if {$value ni {0 1}} {
-                error "benches: [dict get $cell name]: the next state at [join $vector {}]\
-                    is '$value', not 0 or 1"
-            }
-        }
+    foreach vector [lreverse [::harc::describe::vectors [llength [dict get $roles inputs]]]] {
+        set low [::harc::describe::following $cell $vector 0]
+        set high [::harc::describe::following $cell $vector 1]
         if {$low == $high} {
             lappend forcing [list $vector $low]
         } elseif {$low == 0} {

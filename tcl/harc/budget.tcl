@@ -302,13 +302,10 @@ proc ::harc::budget::benchRuns {config} {
 # states {vector held} in which neither stack drives, so that the stored
 # value holds only through the keeper; vectors are in input order
 proc ::harc::budget::vulnerable {cell} {
-    set inputs [cellInputs $cell]
-    set output [lindex [dict get $cell nextstate] 0]
     set found {}
-    for {set code 0} {$code < 2 ** [llength $inputs]} {incr code} {
-        set vector [levels $code [llength $inputs]]
-        if {[following $cell $inputs $vector $output 0] == 0
-                && [following $cell $inputs $vector $output 1] == 1} {
+    foreach vector [::harc::describe::vectors [llength [cellInputs $cell]]] {
+        if {[::harc::describe::following $cell $vector 0] == 0
+                && [::harc::describe::following $cell $vector 1] == 1} {
             lappend found [list $vector 0] [list $vector 1]
         }
     }
@@ -320,12 +317,11 @@ proc ::harc::budget::vulnerable {cell} {
 proc ::harc::budget::glitches {cell state} {
     lassign $state vector held
     set inputs [cellInputs $cell]
-    set output [lindex [dict get $cell nextstate] 0]
     set found {}
     foreach input $inputs {
         set at [lsearch -exact $inputs $input]
         set flipped [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
-        if {[following $cell $inputs $flipped $output $held] != $held} {
+        if {[::harc::describe::following $cell $flipped $held] != $held} {
             lappend found $input
         }
     }
@@ -333,32 +329,11 @@ proc ::harc::budget::glitches {cell state} {
 }
 
 proc ::harc::budget::cellInputs {cell} {
-    set found {}
-    dict for {port kind} [dict get $cell ports] {
-        if {$kind eq "input"} {
-            lappend found $port
-        }
-    }
+    set found [::harc::describe::inputs $cell]
     if {![llength $found]} {
         error "budget: [dict get $cell name] has no input"
     }
     return $found
-}
-
-proc ::harc::budget::levels {code count} {
-    set vector {}
-    for {set at [expr {$count - 1}]} {$at >= 0} {incr at -1} {
-        lappend vector [expr {($code >> $at) & 1}]
-    }
-    return $vector
-}
-
-proc ::harc::budget::following {cell inputs vector output held} {
-    set values [dict create $output $held]
-    foreach input $inputs level $vector {
-        dict set values $input $level
-    }
-    return [expr {[::harc::describe::next $cell $values] ? 1 : 0}]
 }
 
 # runs of a bisection for the first of count ordered points that upsets,

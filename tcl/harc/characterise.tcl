@@ -1,4 +1,5 @@
 namespace eval ::harc::characterise {
+    namespace import ::harc::describe::inputs ::harc::describe::vectors
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     variable corners {
@@ -33,11 +34,11 @@ namespace eval ::harc::characterise {
     # any corner; a bend found there adds the midpoint to the arc's index.
     variable checked {slew end load 0}
 
-    variable mostWorkers 8
-    variable runs 0
-
     # active-low controls and the output value their low level forces
     variable controls {RESET_B 0 SET_B 1}
+
+    variable mostWorkers 8
+    variable runs 0
     variable busy 0.0
 }
 
@@ -135,14 +136,6 @@ proc ::harc::characterise::scale {unit} {
 
 # arcs and paths
 
-proc ::harc::characterise::inputs {cell} {
-    set found {}
-    dict for {port kind} [dict get $cell ports] {
-        if {$kind eq "input"} {lappend found $port}
-    }
-    return $found
-}
-
 proc ::harc::characterise::output {cell} {
     set outputs {}
     dict for {port kind} [dict get $cell ports] {
@@ -161,30 +154,13 @@ proc ::harc::characterise::output {cell} {
 # next value of the output from a vector (a list in input order) and the
 # stored value, which may be empty where it is not known
 proc ::harc::characterise::following {cell vector stored} {
-    set values [dict create]
-    foreach pin [inputs $cell] level $vector {
-        dict set values $pin $level
-    }
-    set output [output $cell]
-    set found {}
-    foreach guess [expr {$stored eq "" ? {0 1} : [list $stored]}] {
-        dict set values $output $guess
-        lappend found [expr {[::harc::describe::next $cell $values] ? 1 : 0}]
-    }
+    output $cell
+    set found [lmap guess [expr {$stored eq "" ? {0 1} : [list $stored]}] {
+        ::harc::describe::following $cell $vector $guess
+    }]
     return [expr {[lindex $found 0] == [lindex $found end] ? [lindex $found 0] : ""}]
 }
 
-proc ::harc::characterise::vectors {count} {
-    set found {{}}
-    for {set index 0} {$index < $count} {incr index} {
-        set next {}
-        foreach vector $found {
-            lappend next [linsert $vector end 0] [linsert $vector end 1]
-        }
-        set found $next
-    }
-    return $found
-}
 
 # every state (vector and stored value) that a path from power-up reaches;
 # power-up is a vector that sets the output by itself
@@ -248,26 +224,9 @@ proc ::harc::characterise::route {cell start goal} {
     error "characterise: [dict get $cell name]: no path reaches $goal"
 }
 
-# states of the other inputs in which the pin moving to edge moves the
-# output, each as {vector before, in input order}
-proc ::harc::characterise::sides {cell pin edge} {
-    set at [lsearch -exact [inputs $cell] $pin]
-    set found {}
-    foreach state [states $cell] {
-        lassign $state vector stored
-        if {[lindex $vector $at] != 1 - $edge} continue
-        set moved [lreplace $vector $at $at $edge]
-        set next [following $cell $moved $stored]
-        if {$next ne "" && $next != $stored} {
-            lappend found $vector
-        }
-    }
-    return [lsort -unique $found]
-}
-
-# the output edge that the pin moving to edge gives; empty where it never
-# moves the output, and an error where it moves it both ways
-proc ::harc::characterise::outputEdge {cell pin edge} {
+# every reachable state in which the pin moving to edge moves the output,
+# as {vector before, in input order} and the output after
+proc ::harc::characterise::flips {cell pin edge} {
     set at [lsearch -exact [inputs $cell] $pin]
     set found {}
     foreach state [states $cell] {
@@ -275,10 +234,22 @@ proc ::harc::characterise::outputEdge {cell pin edge} {
         if {[lindex $vector $at] != 1 - $edge} continue
         set next [following $cell [lreplace $vector $at $at $edge] $stored]
         if {$next ne "" && $next != $stored} {
-            lappend found $next
+            lappend found [list $vector $next]
         }
     }
-    set found [lsort -unique $found]
+    return $found
+}
+
+# states of the other inputs in which the pin moving to edge moves the
+# output, each as {vector before, in input order}
+proc ::harc::characterise::sides {cell pin edge} {
+    return [lsort -unique [lmap flip [flips $cell $pin $edge] {lindex $flip 0}]]
+}
+
+# the output edge that the pin moving to edge gives; empty where it never
+# moves the output, and an error where it moves it both ways
+proc ::harc::characterise::outputEdge {cell pin edge} {
+    set found [lsort -unique [lmap flip [flips $cell $pin $edge] {lindex $flip 1}]]
     if {[llength $found] > 1} {
         error "characterise: [dict get $cell name]: $pin moving to $edge moves the output both ways, and non-unate pins are not handled"
     }

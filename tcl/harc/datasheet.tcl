@@ -1,8 +1,6 @@
 namespace eval ::harc::datasheet {
+    namespace import ::harc::describe::vectors ::harc::describe::following
     variable nominal {slew 0.0966 load 0.0234}
-
-    # active-low asynchronous controls, by the kit's port names
-    variable controls {RESET_B SET_B}
 }
 
 # commit
@@ -47,22 +45,6 @@ proc ::harc::datasheet::output {cell} {
         error "datasheet: [dict get $cell name]: nextstate names $name, which is not an output"
     }
     return $name
-}
-
-proc ::harc::datasheet::vectors {count} {
-    set found {{}}
-    for {set at 0} {$at < $count} {incr at} {
-        set found [concat {*}[lmap vector $found {list [linsert $vector end 0] [linsert $vector end 1]}]]
-    }
-    return $found
-}
-
-proc ::harc::datasheet::following {cell vector held} {
-    set values [dict create [output $cell] $held]
-    foreach pin [ports $cell input] level $vector {
-        dict set values $pin $level
-    }
-    return [expr {[::harc::describe::next $cell $values] ? 1 : 0}]
 }
 
 # Next state for every input vector, in binary order of the inputs: 0, 1,
@@ -210,22 +192,12 @@ proc ::harc::datasheet::sentence {cell} {
 # on the output while it is 0. A control that does not force one value for
 # every other input and stored value is an error.
 proc ::harc::datasheet::forcing {cell} {
-    variable controls
-    set inputs [ports $cell input]
     set found {}
-    foreach control $controls {
-        set at [lsearch -exact $inputs $control]
-        if {$at < 0} continue
-        set values {}
-        foreach vector [vectors [llength $inputs]] {
-            if {[lindex $vector $at] != 0} continue
-            lappend values [following $cell $vector 0] [following $cell $vector 1]
+    foreach pin [ports $cell input] {
+        set forced [::harc::characterise::control $cell $pin]
+        if {$forced ne ""} {
+            dict set found $pin $forced
         }
-        set values [lsort -unique $values]
-        if {[llength $values] != 1} {
-            error "datasheet: [dict get $cell name]: $control at 0 does not force [output $cell] to one value"
-        }
-        dict set found $control [lindex $values 0]
     }
     return $found
 }
@@ -234,10 +206,10 @@ proc ::harc::datasheet::forcing {cell} {
 # other inputs, with any other control held at 1: rows of the vector and
 # the words for the move.
 proc ::harc::datasheet::release {cell control} {
-    variable controls
     set inputs [ports $cell input]
     set forced [dict get [forcing $cell] $control]
     set others [lsearch -all -inline -not -exact $inputs $control]
+    set controls [dict keys $::harc::characterise::controls]
     set free [lmap pin $others {expr {$pin in $controls ? [continue] : $pin}}]
     set rows {}
     foreach vector [vectors [llength $free]] {

@@ -1,6 +1,7 @@
 namespace eval ::harc::describe {
     variable kinds {input output power ground}
     variable types {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    namespace export inputs vectors following
 }
 
 # a description is a Tcl script run in a safe interpreter that holds
@@ -243,6 +244,36 @@ proc ::harc::describe::check {state} {
             error "harc: $source: bare net '$entry' is not a declared internal net"
         }
     }
+}
+
+# input ports in description order
+proc ::harc::describe::inputs {cell} {
+    set found {}
+    dict for {port kind} [dict get $cell ports] {
+        if {$kind eq "input"} {
+            lappend found $port
+        }
+    }
+    return $found
+}
+
+# every vector of count inputs in binary order, the first input leading
+proc ::harc::describe::vectors {count} {
+    set found {{}}
+    for {set index 0} {$index < $count} {incr index} {
+        set found [concat {*}[lmap vector $found {list [linsert $vector end 0] [linsert $vector end 1]}]]
+    }
+    return $found
+}
+
+# next output value, 0 or 1, after the inputs take vector (in input order)
+# with held stored
+proc ::harc::describe::following {cell vector held} {
+    set values [dict create [lindex [dict get $cell nextstate] 0] $held]
+    foreach pin [inputs $cell] level $vector {
+        dict set values $pin $level
+    }
+    return [expr {[next $cell $values] ? 1 : 0}]
 }
 
 # next state as a Tcl expression over 0/1 values of the inputs and Q
