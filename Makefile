@@ -23,10 +23,10 @@ LEFS := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 bench_names = $(if $(filter C2_X1,$(1)),keeper_ratio retention_dc retention_hold,keeper_ratio_$(1) retention_dc_$(1) retention_hold_$(1))
 BENCH_DECKS := $(foreach cell,$(CELLS),$(foreach bench,$(call bench_names,$(cell)),build/benches/$(bench).sp))
 
-.PHONY: all netlist layout views benches template unit test signoff update-views clean
+.PHONY: all netlist layout views benches template unit test signoff update-views clean block
 .DELETE_ON_ERROR:
 
-all: netlist views benches lib verilog
+all: netlist views benches lib verilog block
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -107,3 +107,38 @@ $(BASELINE): scripts/baseline.tcl $(CHARACTERISER) $(DESCRIPTIONS)
 # allows a tree with changes, and the datasheet says so
 datasheet: $(LIBS)
 	tclsh scripts/datasheet.tcl $(DATASHEET_OPTIONS) $(CELLS)
+
+# demonstration block: the AND gates from the generator, the ring and the
+# top by hand, placed and routed by ORFS with the committed Liberty, so
+# that it can run before characterisation
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/harc_demo/base
+BLOCK_ROUTED := $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.v
+VIEW_LIBS := $(foreach corner,$(LIB_CORNERS),views/lib/$(corner)/harc_$(corner).lib)
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK) HARC_ROOT=$(CURDIR)
+MAGIC_BLOCK := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+block: $(BLOCK)/harc_demo.spice
+
+$(BLOCK)/src/and_dims.v: scripts/dims.tcl tcl/harc/dims.tcl
+	tclsh scripts/dims.tcl and_dims 1000 dims $@
+
+$(BLOCK)/src/and_dimxs.v: scripts/dims.tcl tcl/harc/dims.tcl
+	tclsh scripts/dims.tcl and_dimxs 1000 dimxs $@
+
+$(BLOCK)/harc_demo.v: $(BLOCK)/src/and_dims.v $(BLOCK)/src/and_dimxs.v block/wchb_ring.v block/harc_demo.v
+	cat $^ > $@
+
+$(BLOCK_ROUTED) &: $(BLOCK)/harc_demo.v block/config.mk block/harc_demo.sdc block/keep.tcl block/pdn.tcl $(GDS) $(LEFS) $(VIEW_LIBS)
+	rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/objects $(BLOCK)/reports
+	$(ORFS) finish > $(BLOCK)/orfs.log 2>&1 || { tail -30 $(BLOCK)/orfs.log; exit 1; }
+	@grep -h 'Number of violations\|utilization' $(BLOCK)/logs/ihp-sg13g2/harc_demo/base/5_2_route.log | tail -2
+
+$(BLOCK)/extract/harc_demo.magic.spice: $(BLOCK_RESULTS)/6_final.gds scripts/extract_block.tcl
+	rm -rf $(BLOCK)/extract && mkdir -p $(BLOCK)/extract
+	cd $(BLOCK)/extract && HARC_BLOCK_GDS=$(CURDIR)/$< HARC_BLOCK_TOP=harc_demo \
+	$(MAGIC_BLOCK) $(CURDIR)/scripts/extract_block.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+
+$(BLOCK)/harc_demo.spice: $(BLOCK)/extract/harc_demo.magic.spice block/harc_demo.v $(NETLISTS) tcl/harc/block.tcl scripts/block_netlist.tcl
+	tclsh scripts/block_netlist.tcl harc_demo block/harc_demo.v $< $@

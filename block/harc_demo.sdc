@@ -1,0 +1,4 @@
+# the block has no clock; a virtual one times the ports
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]

@@ -1,0 +1,169 @@
+namespace eval ::harc::block {}
+
+# SPICE cards with continuation lines joined and comments dropped
+proc ::harc::block::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $cards]} {error "continuation line with nothing before it: $line"}
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+            continue
+        }
+        lappend cards $line
+    }
+    return $cards
+}
+
+# subcircuit name -> {ports PORTS devices COUNT cards CARDS}
+proc ::harc::block::subcircuits {text} {
+    set found {}
+    set current ""
+    foreach card [cards $text] {
+        set words [regexp -all -inline {\S+} $card]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {$current ne ""} {error "subcircuit $current has no .ends"}
+            set current [lindex $words 1]
+            if {$current eq ""} {error "a .subckt card with no name"}
+            dict set found $current [dict create ports [lrange $words 2 end] devices 0 cards {}]
+        } elseif {$keyword eq ".ends"} {
+            if {$current eq ""} {error "an .ends card outside a subcircuit"}
+            set current ""
+        } elseif {$current ne ""} {
+            dict with found $current {
+                lappend cards $words
+                if {[string toupper [string index $keyword 0]] in {X M}} {incr devices}
+            }
+        }
+    }
+    if {$current ne ""} {error "subcircuit $current has no .ends"}
+    return $found
+}
+
+# port order of every subcircuit in the given SPICE files
+proc ::harc::block::port_orders {paths} {
+    set orders {}
+    foreach path $paths {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        dict for {name body} [subcircuits $text] {
+            dict set orders $name [dict get $body ports]
+        }
+    }
+    return $orders
+}
+
+proc ::harc::block::value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 a 1e-18}
+    if {![regexp {^([0-9.eE+-]+)([fpnua]?)$} $text -> number unit] || ![string is double -strict $number]} {
+        error "unreadable capacitance \"$text\""
+    }
+    if {$unit eq ""} {return $number}
+    return [expr {$number * [dict get $scale $unit]}]
+}
+
+# The block as Magic extracted it, with its cells called by their own
+# port order so that sign-off can supply each cell's netlist. Magic
+# gives a cell extra ports where block wiring couples to nodes inside
+# it; those nodes do not exist outside the cell, so their ends of the
+# coupling capacitors go to ground. Cells with no devices are fill.
+proc ::harc::block::netlist {text top ports orders} {
+    set circuits [subcircuits $text]
+    if {![dict exists $circuits $top]} {error "no subcircuit $top in the extraction"}
+    set block [dict get $circuits $top]
+    if {[lsort [dict get $block ports]] ne [lsort $ports]} {
+        error "ports of $top differ: extracted [lsort [dict get $block ports]], expected [lsort $ports]"
+    }
+
+    set instances {}
+    set capacitors {}
+    set fill 0
+    set kept [dict create]
+    foreach port $ports {dict set kept $port 1}
+    foreach words [dict get $block cards] {
+        set kind [string toupper [string index [lindex $words 0] 0]]
+        switch $kind {
+            X {
+                set cell [lindex $words end]
+                set nodes [lrange $words 1 end-1]
+                if {![dict exists $circuits $cell]} {error "cell $cell of [lindex $words 0] is not in the extraction"}
+                set magic_ports [dict get $circuits $cell ports]
+                if {[llength $nodes] != [llength $magic_ports]} {
+                    error "[lindex $words 0] has [llength $nodes] nodes for the [llength $magic_ports] ports of $cell"
+                }
+                if {[dict get $circuits $cell devices] == 0} {
+                    incr fill
+                    continue
+                }
+                if {![dict exists $orders $cell]} {error "no netlist gives the port order of $cell"}
+                set connection [dict create]
+                foreach port $magic_ports node $nodes {dict set connection $port $node}
+                set ordered {}
+                foreach port [dict get $orders $cell] {
+                    if {![dict exists $connection $port]} {
+                        error "[lindex $words 0]: port $port of $cell was not extracted"
+                    }
+                    lappend ordered [dict get $connection $port]
+                    dict set kept [dict get $connection $port] 1
+                }
+                lappend instances [list [lindex $words 0] $ordered $cell]
+            }
+            C {
+                if {[llength $words] != 4} {error "unreadable capacitor: [join $words]"}
+                lappend capacitors [lrange $words 1 3]
+            }
+            default {
+                error "unexpected card in $top: [join $words]"
+            }
+        }
+    }
+
+    set lines {}
+    set grounded 0.0
+    set total 0.0
+    set count 0
+    foreach capacitor $capacitors {
+        lassign $capacitor first second text
+        set farads [value $text]
+        if {$farads == 0} continue
+        set total [expr {$total + $farads}]
+        set ends {}
+        foreach node [list $first $second] {
+            if {[dict exists $kept $node]} {lappend ends $node} else {lappend ends 0}
+        }
+        if {$ends ne [list $first $second]} {
+            set grounded [expr {$grounded + $farads}]
+        }
+        if {[lindex $ends 0] eq "0" && [lindex $ends 1] eq "0"} continue
+        lappend lines "C[incr count] [join $ends] $text"
+    }
+    return [dict create instances $instances capacitors $lines fill $fill \
+        total_ff [expr {$total * 1e15}] grounded_ff [expr {$grounded * 1e15}] ports $ports]
+}
+
+proc ::harc::block::write_netlist {path top extracted header} {
+    set lines [list "* $header"]
+    lappend lines [format "* %d fill cells dropped; wiring %.3f fF, of which %.3f fF coupled to nodes inside cells and is grounded there" \
+        [dict get $extracted fill] [dict get $extracted total_ff] [dict get $extracted grounded_ff]]
+    lappend lines ".subckt $top [join [dict get $extracted ports]]"
+    foreach instance [dict get $extracted instances] {
+        lassign $instance name nodes cell
+        lappend lines "$name [join $nodes] $cell"
+    }
+    lappend lines {*}[dict get $extracted capacitors] ".ends $top"
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
+}
+
+# port order of a module in structural Verilog
+proc ::harc::block::verilog_ports {text module} {
+    if {![regexp "module\\s+$module\\s*\\((\[^)\]*)\\)" $text -> list]} {
+        error "no module $module"
+    }
+    return [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $list]
+}
