@@ -69,9 +69,11 @@ signoff: all
 # sign-off judges the fresh build first, then the unit tests read it;
 # each stage prints its wall time, and the simulating ones their runs.
 # The shipped-gate reference is committed in views/baseline and is not
-# rebuilt here.
+# rebuilt here. The block is routed with the committed Liberty, so it
+# comes before characterisation.
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views benches && echo "stage layout: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory block && echo "stage block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib verilog && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
 	cat signoff/pending
 	@start=$$(date +%s); signoff run signoff/harc.toml && echo "stage signoff: $$(( $$(date +%s) - start )) s"

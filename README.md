@@ -32,7 +32,8 @@ The Makefile exports `PDK=ihp-sg13g2` for every tool run, because the kit's ngsp
 | KLayout (Python module) | the pSD band of each cell's GDS |
 | netgen | LVS, through the sign-off command |
 | ngspice with the kit's OSDI models | every simulation |
-| OpenROAD flow scripts | the routed demonstration block (not built yet) |
+| OpenROAD flow scripts, OpenROAD and Yosys | the routed demonstration block |
+| Icarus Verilog (iverilog, vvp) | gate-level simulation of the generated DIMS and DIMxS functions |
 | tclsh 8.6 with tcllib | the project's code and tests (tcltest) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off |
 
@@ -40,4 +41,36 @@ Every tool comes from the machine or from Debian's packages, so no package had t
 
 ## Sign-off
 
-`signoff run signoff/harc.toml` judges the library. It runs the kit's KLayout DRC on each cell and on abutted cells, LVS against the schematic written from the description, extraction, the LEF against the layout, originality against the kit's cells, the logic of each extracted cell against its Verilog model and Liberty function at a typical and a slow corner, the Liberty in OpenSTA and Yosys, fresh ngspice runs against the Liberty tables, the project's keeper ratio and retention benches as spec rows at every corner and under mismatch, the planted faults, and the committed views against rebuilt ones. The specification part of the configuration, `signoff/harc.limits.toml`, is a locked copy and is never edited here. The routed block is not built yet. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints, and no release is cut while it holds a row.
+`signoff run signoff/harc.toml` judges the library. It runs the kit's KLayout DRC on each cell and on abutted cells, LVS against the schematic written from the description, extraction, the LEF against the layout, originality against the kit's cells, the logic of each extracted cell against its Verilog model and Liberty function at a typical and a slow corner, the Liberty in OpenSTA and Yosys, fresh ngspice runs against the Liberty tables, the project's keeper ratio and retention benches as spec rows at every corner and under mismatch, the planted faults, and the committed views against rebuilt ones. The specification part of the configuration, `signoff/harc.limits.toml`, is a locked copy and is never edited here. The routed demonstration block is judged too: it must use every cell as now drawn and pass the kit's DRC and LVS, and its function benches run on the netlist extracted from it. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints, and no release is cut while it holds a row.
+
+## HARC cells in an ORFS design
+
+The cells go into an ORFS design on the ihp-sg13g2 platform as extra LEF, GDS and Liberty. The design's `config.mk` adds them next to the kit's own files:
+
+```make
+HARC = /path/to/harc
+HARC_CELLS = C2_X1 C2N_X1 C2R_X1 C2S_X1 ACP2_X1
+export ADDITIONAL_LEFS = $(foreach cell,$(HARC_CELLS),$(HARC)/views/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(HARC_CELLS),$(HARC)/build/gds/$(cell).gds)
+export ADDITIONAL_TYP_LIBS = $(HARC)/views/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(HARC)/views/lib/slow_1p08V_125C/harc_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(HARC)/views/lib/fast_1p32V_m40C/harc_fast_1p32V_m40C.lib
+```
+
+On this platform the Liberty must be given through `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_FAST_LIBS`. `ADDITIONAL_LIBS` alone does not reach the flow's Liberty list. The GDS is not committed, so `make views` must have run in the HARC tree first.
+
+The kit's `pdn.tcl` places TopMetal straps at a 75.6 um pitch and needs a core at least 53.6 um wide. A smaller block either grows its die or brings its own grid through `PDN_TCL`, as `block/pdn.tcl` does with Metal1 rails and two TopMetal1 straps per supply.
+
+A C-element netlist is written by hand or by `scripts/dims.tcl`, so it enters as a synthesised netlist (`SYNTH_NETLIST_FILES`) and Yosys never restructures it. A buffer or a resized gate on an isochronic fork can break the delay-insensitive assumptions, so the flow must leave the nets alone:
+
+```make
+export PRE_FLOORPLAN_TCL = $(HARC)/block/keep.tcl   # supplies, then dont_touch on every net and cell
+export DONT_BUFFER_PORTS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_ANTENNA_REPAIR = 1
+export GPL_TIMING_DRIVEN = 0
+```
+
+`block/keep.tcl` makes the supply connections before it marks the cells, because `global_connect` skips instances that are marked dont_touch. The design has no clock, so its SDC times the ports against a virtual clock (`block/harc_demo.sdc`). `block/config.mk` is a complete example.
