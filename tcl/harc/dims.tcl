@@ -8,17 +8,22 @@ namespace eval ::harc::dims {
         dims  {2 sg13g2_or2_1 3 sg13g2_or3_1 4 sg13g2_or4_1 tie sg13g2_tielo tiepin L_LO}
         dimxs {2 sg13g2_and2_1 3 sg13g2_and3_1 4 sg13g2_and4_1 tie sg13g2_tiehi tiepin L_HI}
     }
+    # the reserved words of IEEE 1364-2005
     variable keywords {
-        always and assign begin buf bufif0 bufif1 case casex casez cmos deassign
-        default defparam disable edge else end endcase endfunction endmodule
-        endprimitive endspecify endtable endtask event for force forever fork
-        function highz0 highz1 if initial inout input integer join large
-        macromodule medium module nand negedge nmos nor not notif0 notif1 or
-        output parameter pmos posedge primitive pull0 pull1 pulldown pullup
-        rcmos real realtime reg release repeat rnmos rpmos rtran rtranif0
-        rtranif1 scalared small specify specparam strong0 strong1 supply0
-        supply1 table task time tran tranif0 tranif1 tri tri0 tri1 triand
-        trior trireg vectored wait wand weak0 weak1 while wire wor xnor xor
+        always and assign automatic begin buf bufif0 bufif1 case casex casez
+        cell cmos config deassign default defparam design disable edge else
+        end endcase endconfig endfunction endgenerate endmodule endprimitive
+        endspecify endtable endtask event for force forever fork function
+        generate genvar highz0 highz1 if ifnone incdir include initial inout
+        input instance integer join large liblist library localparam
+        macromodule medium module nand negedge nmos nor noshowcancelled not
+        notif0 notif1 or output parameter pmos posedge primitive pull0 pull1
+        pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos real
+        realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1
+        scalared showcancelled signed small specify specparam strong0
+        strong1 supply0 supply1 table task time tran tranif0 tranif1 tri
+        tri0 tri1 triand trior trireg unsigned use uwire vectored wait wand
+        weak0 weak1 while wire wor xnor xor
     }
 }
 
