@@ -23,7 +23,7 @@ LEFS := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 bench_names = $(if $(filter C2_X1,$(1)),keeper_ratio retention_dc retention_hold,keeper_ratio_$(1) retention_dc_$(1) retention_hold_$(1))
 BENCH_DECKS := $(foreach cell,$(CELLS),$(foreach bench,$(call bench_names,$(cell)),build/benches/$(bench).sp))
 
-.PHONY: all netlist layout views benches template unit test signoff update-views clean block
+.PHONY: all netlist layout views benches template unit test signoff update-views clean block dims-check
 .DELETE_ON_ERROR:
 
 all: netlist views benches lib verilog block
@@ -73,7 +73,7 @@ signoff: all
 # comes before characterisation.
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views benches && echo "stage layout: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory block && echo "stage block: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory dims-check block && echo "stage generator and block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib verilog && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
 	cat signoff/pending
 	@start=$$(date +%s); signoff run signoff/harc.toml && echo "stage signoff: $$(( $$(date +%s) - start )) s"
@@ -122,6 +122,11 @@ ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/bloc
 MAGIC_BLOCK := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 block: $(BLOCK)/harc_demo.spice
+
+# gate-level check of the 16 generated functions in both styles; phony,
+# so that a failing run keeps its table
+dims-check:
+	tclsh scripts/dims_check.tcl
 
 $(BLOCK)/src/and_dims.v: scripts/dims.tcl tcl/harc/dims.tcl
 	tclsh scripts/dims.tcl and_dims 1000 dims $@

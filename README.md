@@ -19,10 +19,16 @@ Further targets:
 | `make lib`, `make verilog` | characterisation in ngspice on the netlist that `signoff extract` writes, and the Verilog model from the typical Liberty |
 | `make baseline` | the shipped-gate equivalent CELL_BASE of every cell, checked against the cell's function in ngspice and characterised at typ into `build/baseline/`; it runs outside CI |
 | `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the committed shipped-gate reference and the last sign-off run, at a clean commit (`DATASHEET_OPTIONS=--uncommitted` allows a changed tree and says so in each datasheet) |
+| `make dims-check` | every 2-input function generated in DIMS and DIMxS and simulated at gate level with iverilog, the HARC Verilog models and the kit's `sg13g2_stdcell.v`; results in `build/dims/functions.md` |
+| `make block` | the demonstration block: the AND gates from the generator, ORFS placement and routing with the HARC LEF, GDS and Liberty, Magic's extraction of the routed GDS and the netlist that the block benches simulate, `build/block/harc_demo.spice` |
 | `make template` | the template part of `rules/sg13g2_template.tcl`, read again from the kit's LEF and GDS |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build, and the shipped-gate reference into `views/baseline/` |
 
 The Makefile exports `PDK=ihp-sg13g2` for every tool run, because the kit's ngspice start-up file loads its device models through that variable.
+
+## Generator
+
+`tclsh scripts/dims.tcl NAME TABLE dims|dimxs ?OUTPUT.v?` writes a dual-rail gate for any 2-input function as structural Verilog. The table is four bits written as a Verilog constant, with the bit for a = 1, b = 1 first, so `1000` or `4'h8` is the AND and `4'h6` the XOR. Each minterm is a C2_X1, and the terms of each output rail are merged by a kit OR gate in DIMS and a kit AND gate in DIMxS. A rail that no minterm drives is tied to its spacer level. The ports are `a_t a_f b_t b_f q_t q_f` with the rail values of the specification, section Dual-rail encoding. A bad table, style or name stops the command with a message and writes no file.
 
 ## Tools
 
