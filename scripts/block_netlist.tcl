@@ -27,6 +27,6 @@ if {[catch {
     puts stderr "block_netlist: $message"
     exit 1
 }
-puts [format "block_netlist: %d cells, %.2f fF wiring (%.2f fF grounded at cell-internal nodes), %d fill cells dropped" \
+puts [format "block_netlist: %d cells, %.2f fF wiring (%.2f fF grounded at cell-internal nodes, %.2f fF dropped between them), %d fill cells dropped" \
     [llength [dict get $extracted instances]] [dict get $extracted total_ff] \
-    [dict get $extracted grounded_ff] [dict get $extracted fill]]
+    [dict get $extracted grounded_ff] [dict get $extracted dropped_ff] [dict get $extracted fill]]

@@ -16,7 +16,9 @@ proc ::harc::block::cards {text} {
     return $cards
 }
 
-# subcircuit name -> {ports PORTS devices COUNT cards CARDS}
+# Subcircuit name -> {ports PORTS devices COUNT cards CARDS}. Every card
+# but a capacitor counts as a device, so that a cell holding only a diode
+# is not taken for fill.
 proc ::harc::block::subcircuits {text} {
     set found {}
     set current ""
@@ -27,6 +29,7 @@ proc ::harc::block::subcircuits {text} {
             if {$current ne ""} {error "subcircuit $current has no .ends"}
             set current [lindex $words 1]
             if {$current eq ""} {error "a .subckt card with no name"}
+            if {[dict exists $found $current]} {error "subcircuit $current is defined twice"}
             dict set found $current [dict create ports [lrange $words 2 end] devices 0 cards {}]
         } elseif {$keyword eq ".ends"} {
             if {$current eq ""} {error "an .ends card outside a subcircuit"}
@@ -34,8 +37,10 @@ proc ::harc::block::subcircuits {text} {
         } elseif {$current ne ""} {
             dict with found $current {
                 lappend cards $words
-                if {[string toupper [string index $keyword 0]] in {X M}} {incr devices}
+                if {[string index $keyword 0] ne "c"} {incr devices}
             }
+        } elseif {$keyword ne ".end"} {
+            error "card outside a subcircuit: $card"
         }
     }
     if {$current ne ""} {error "subcircuit $current has no .ends"}
@@ -81,6 +86,8 @@ proc ::harc::block::netlist {text top ports orders} {
     set instances {}
     set capacitors {}
     set fill 0
+    set inside {}
+    set uses {}
     set kept [dict create]
     foreach port $ports {dict set kept $port 1}
     foreach words [dict get $block cards] {
@@ -100,7 +107,11 @@ proc ::harc::block::netlist {text top ports orders} {
                 }
                 if {![dict exists $orders $cell]} {error "no netlist gives the port order of $cell"}
                 set connection [dict create]
-                foreach port $magic_ports node $nodes {dict set connection $port $node}
+                foreach port $magic_ports node $nodes {
+                    dict set connection $port $node
+                    dict lappend uses $node "[lindex $words 0]/$port"
+                    if {$port ni [dict get $orders $cell]} {lappend inside $node}
+                }
                 set ordered {}
                 foreach port [dict get $orders $cell] {
                     if {![dict exists $connection $port]} {
@@ -121,8 +132,18 @@ proc ::harc::block::netlist {text top ports orders} {
         }
     }
 
+    # A node inside a cell that reaches a kept node or another cell is a
+    # connection that the cell's own netlist cannot make, so it is an
+    # error rather than a node to ground.
+    foreach node [lsort -unique $inside] {
+        if {[dict exists $kept $node] || [llength [dict get $uses $node]] > 1} {
+            error "node $node inside a cell is joined outside it: [join [dict get $uses $node] {, }]"
+        }
+    }
+
     set lines {}
     set grounded 0.0
+    set dropped 0.0
     set total 0.0
     set count 0
     foreach capacitor $capacitors {
@@ -134,20 +155,24 @@ proc ::harc::block::netlist {text top ports orders} {
         foreach node [list $first $second] {
             if {[dict exists $kept $node]} {lappend ends $node} else {lappend ends 0}
         }
+        if {[lindex $ends 0] eq "0" && [lindex $ends 1] eq "0"} {
+            set dropped [expr {$dropped + $farads}]
+            continue
+        }
         if {$ends ne [list $first $second]} {
             set grounded [expr {$grounded + $farads}]
         }
-        if {[lindex $ends 0] eq "0" && [lindex $ends 1] eq "0"} continue
         lappend lines "C[incr count] [join $ends] $text"
     }
     return [dict create instances $instances capacitors $lines fill $fill \
-        total_ff [expr {$total * 1e15}] grounded_ff [expr {$grounded * 1e15}] ports $ports]
+        total_ff [expr {$total * 1e15}] grounded_ff [expr {$grounded * 1e15}] \
+        dropped_ff [expr {$dropped * 1e15}] ports $ports]
 }
 
 proc ::harc::block::write_netlist {path top extracted header} {
     set lines [list "* $header"]
-    lappend lines [format "* %d fill cells dropped; wiring %.3f fF, of which %.3f fF coupled to nodes inside cells and is grounded there" \
-        [dict get $extracted fill] [dict get $extracted total_ff] [dict get $extracted grounded_ff]]
+    lappend lines [format "* %d fill cells dropped; wiring %.3f fF, of which %.3f fF coupled to nodes inside cells and is grounded there, and %.3f fF with no end outside cells is dropped" \
+        [dict get $extracted fill] [dict get $extracted total_ff] [dict get $extracted grounded_ff] [dict get $extracted dropped_ff]]
     lappend lines ".subckt $top [join [dict get $extracted ports]]"
     foreach instance [dict get $extracted instances] {
         lassign $instance name nodes cell

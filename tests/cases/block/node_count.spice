@@ -1,0 +1,9 @@
+* Xinv gives three nodes for four ports
+
+.subckt sg13g2_inv_1 Y A VSS VDD
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+
+.subckt top a y VDD VSS
+Xinv y a VSS sg13g2_inv_1
+.ends

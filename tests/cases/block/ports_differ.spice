@@ -1,0 +1,9 @@
+* the top has a port y2 that the block does not
+
+.subckt sg13g2_inv_1 Y A VSS VDD
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+
+.subckt top a y y2 VDD VSS
+Xinv y a VSS VDD sg13g2_inv_1
+.ends

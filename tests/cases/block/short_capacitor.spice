@@ -1,0 +1,10 @@
+* a capacitor card with no value
+
+.subckt sg13g2_inv_1 Y A VSS VDD
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+
+.subckt top a y VDD VSS
+Xinv y a VSS VDD sg13g2_inv_1
+C1 a y
+.ends
