@@ -121,7 +121,9 @@ ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/bloc
 	WORK_HOME=$(CURDIR)/$(BLOCK) HARC_ROOT=$(CURDIR)
 MAGIC_BLOCK := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-block: $(BLOCK)/harc_demo.spice
+BLOCK_SOURCES := $(BLOCK)/src/and_dims.v $(BLOCK)/src/and_dimxs.v block/wchb_ring.v block/harc_demo.v
+
+block: $(BLOCK)/harc_demo.spice $(BLOCK)/forks.txt
 
 # gate-level check of the 16 generated functions in both styles; phony,
 # so that a failing run keeps its table
@@ -134,7 +136,7 @@ $(BLOCK)/src/and_dims.v: scripts/dims.tcl tcl/harc/dims.tcl
 $(BLOCK)/src/and_dimxs.v: scripts/dims.tcl tcl/harc/dims.tcl
 	tclsh scripts/dims.tcl and_dimxs 1000 dimxs $@
 
-$(BLOCK)/harc_demo.v: $(BLOCK)/src/and_dims.v $(BLOCK)/src/and_dimxs.v block/wchb_ring.v block/harc_demo.v
+$(BLOCK)/harc_demo.v: $(BLOCK_SOURCES)
 	cat $^ > $@
 
 $(BLOCK_ROUTED) &: $(BLOCK)/harc_demo.v block/config.mk block/harc_demo.sdc block/keep.tcl block/pdn.tcl $(GDS) $(LEFS) $(VIEW_LIBS)
@@ -149,3 +151,8 @@ $(BLOCK)/extract/harc_demo.magic.spice: $(BLOCK_RESULTS)/6_final.gds scripts/ext
 
 $(BLOCK)/harc_demo.spice: $(BLOCK)/extract/harc_demo.magic.spice block/harc_demo.v $(NETLISTS) tcl/harc/block.tcl scripts/block_netlist.tcl
 	tclsh scripts/block_netlist.tcl harc_demo block/harc_demo.v $< $@
+
+# no cell between a fork's stem and its branches: the routed netlist against its source
+$(BLOCK)/forks.txt: $(BLOCK_RESULTS)/6_final.v $(BLOCK_SOURCES) views/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib \
+		tcl/harc/forks.tcl tcl/harc/liberty.tcl tcl/harc/dims.tcl scripts/check_forks.tcl
+	tclsh scripts/check_forks.tcl -report $@ $(BLOCK_SOURCES) $<

@@ -72,7 +72,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - low
      - Pins on the 0.42 um pitch of the technology LEF (nine per row and symmetric under the flip), as in the kit's cells. Pin access is judged over every row and column phase and both orientations.
      - ``tests/layout.test`` moves C2_X1 through every row and column phase and both orientations with the access check of ``tests/access.test``, and needs two access points on every signal pin. The routed block repeats the check in the router.
-     - Every release 0.1 cell has at least two access points on every signal pin in every phase and orientation: C2_X1 at 10 sites, C2N_X1 at 9, C2R_X1 at 11, C2S_X1 at 14 and ACP2_X1 at 8. The routed block is not built yet.
+     - Every release 0.1 cell has at least two access points on every signal pin in every phase and orientation: C2_X1 at 10 sites, C2N_X1 at 9, C2R_X1 at 11, C2S_X1 at 14 and ACP2_X1 at 8. The demonstration block, which holds all five cells, routes with no detailed-routing violation (``make block``).
    * - DR11
      - This machine sets PDK=sky130A, so the kit's ``.spiceinit`` loads the wrong OSDI models for every ngspice run of the project.
      - low
@@ -108,13 +108,13 @@ Three further cases were reported against the plan and worked through in the sam
      - high
      - Gating benches are added. The routed ring must complete at least four cycles after reset, both AND blocks must return correct data and spacers for all four input pairs, and all 16 generated functions are simulated in both styles.
      - Block benches on the routed netlist and generator benches.
-     - Generator and block not built yet. The rule is in the specification and the case is on the pending list.
+     - Covered. ``make dims-check`` simulates all 16 functions in both styles at gate level, and the ring and AND rows run in sign-off on the netlist extracted from the routed block. The planted faults ring_two_tokens and dimxs_rails_swapped fail those rows.
    * - SR3
      - The return-to-one encoding was not defined. Read with the return-to-zero convention (a rail at 1 carries the value), the rails of a DIMxS AND give a OR b, so the generator, the protocol boundary and the benches could each take a different reading.
      - medium
      - A table of rail values for spacer, false and true in both protocols, used by the generator, the protocol boundary and the benches.
      - The block and generator benches of SR2.
-     - Table in the specification. Generator not built yet.
+     - Covered. The generator, its gate-level check and the block's AND bench read the rails through one table (``::harc::dims::encode`` and ``decode``), and a test reads real outputs with the other protocol's table and expects every step to fail.
 
 Review of the release 0.1 work items
 ------------------------------------
@@ -148,7 +148,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - medium
      - Release into a switching state is a characterised arc of C2R_X1 and C2S_X1, in the Liberty and in the Verilog model, and the block names the stage that starts through it.
      - Sign-off's arcs and logic checks on the release arcs, and the ring bench on the routed block.
-     - Covered for the cells. The release of C2R_X1 (RESET_B rising with A = B = 1) and of C2S_X1 (SET_B rising with A = B = 0) are characterised arcs in the Liberty and paths in the Verilog model, and sign-off's arcs and logic checks pass on both. The datasheets give the release table of each control. The block and its ring bench belong to the next issue.
+     - Covered for the cells. The release of C2R_X1 (RESET_B rising with A = B = 1) and of C2S_X1 (SET_B rising with A = B = 0) are characterised arcs in the Liberty and paths in the Verilog model, and sign-off's arcs and logic checks pass on both. The datasheets give the release table of each control. In the demonstration block the ring starts through the release of C2R_X1 in stage 2 (s2_t), and the set cells of stages 1 and 3 switch on the later release of SET_B through the release arc of C2S_X1. The ring row holds at typ_1p20V_25C and slow_1p08V_125C.
    * - WR4
      - A critical-charge bisection between 0 and 100 fC starts at 50 fC, which peaks near 0.8 mA, drives X far below ground and breaks the -0.3 V model-range rule, so no node gets a figure.
      - high
