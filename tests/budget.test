@@ -46,6 +46,25 @@ test budget-2 {the cap is 7,000 runs} -body {
     set ::harc::budget::cap
 } -result 7000
 
+# ring and and run once at each of typ and slow, 4 runs, and each block
+# fault runs its row again at both, 4 more
+test budget-block-1 {the benches of the routed block and their faults are counted} -body {
+    set config [::harc::budget::readConfig signoff/harc.toml]
+    set without $config
+    set arrays [dict get $config arrays]
+    dict set without arrays bench [lmap bench [dict get $arrays bench] {
+        expr {[dict get $bench name] in {ring and} ? [continue] : $bench}
+    }]
+    dict set without arrays spec [lmap row [dict get $arrays spec] {
+        expr {[lindex [split [dict get $row figure] .] 0] in {ring and} ? [continue] : $row}
+    }]
+    dict set without arrays fault [lmap fault [dict get $arrays fault] {
+        expr {[dict get $fault name] in {ring_two_tokens dimxs_rails_swapped} ? [continue] : $fault}
+    }]
+    list [llength [dict get $arrays bench]] [llength [dict get $without arrays bench]] \
+        [expr {[::harc::budget::benchRuns $config] - [::harc::budget::benchRuns $without]}]
+} -result {17 15 8}
+
 # counting
 
 test budget-3 {bench runs follow rows, corners and faults} -body {

@@ -1,0 +1,6 @@
+* pair with an instance one node short
+.subckt pair d e q VDD VSS
+X1 d e m_x VDD C2_X1
+X2 q m_x VDD VSS sg13g2_inv_1
+C1 m_x 0 1.5f
+.ends pair
