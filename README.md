@@ -21,10 +21,15 @@ Further targets:
 | `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the committed shipped-gate reference and the last sign-off run, at a clean commit (`DATASHEET_OPTIONS=--uncommitted` allows a changed tree and says so in each datasheet) |
 | `make dims-check` | every 2-input function generated in DIMS and DIMxS and simulated at gate level with iverilog, the HARC Verilog models and the kit's `sg13g2_stdcell.v`; results in `build/dims/functions.md` |
 | `make block` | the demonstration block: the AND gates from the generator, ORFS placement and routing with the HARC LEF, GDS and Liberty, Magic's extraction of the routed GDS and the netlist that the block benches simulate, `build/block/harc_demo.spice` |
+| `tclsh scripts/ring_hand.tcl VALUES.csv` | the ring's measured cycle time and energy at typ_1p20V_25C against the figures worked by hand from the Liberty and the extracted block |
 | `make template` | the template part of `rules/sg13g2_template.tcl`, read again from the kit's LEF and GDS |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build, and the shipped-gate reference into `views/baseline/` |
 
 The Makefile exports `PDK=ihp-sg13g2` for every tool run, because the kit's ngspice start-up file loads its device models through that variable.
+
+## Demonstration block
+
+The block `harc_demo` in `block/` holds a four-stage WCHB ring and a 2-input AND in DIMS and in DIMxS, with every release 0.1 cell in a working place. Its design, ports, testbenches and measured figures are described in the block's own manual (the README of `block/`).
 
 ## Generator
 
