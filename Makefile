@@ -111,7 +111,7 @@ datasheet: $(LIBS)
 	tclsh scripts/datasheet.tcl $(DATASHEET_OPTIONS) $(CELLS)
 
 # demonstration block: the AND gates from the generator, the ring and the
-# top by hand, placed and routed by ORFS with the committed Liberty, so
+# top as written in block/, placed and routed by ORFS with the committed Liberty, so
 # that it can run before characterisation
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/harc_demo/base

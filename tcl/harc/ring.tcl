@@ -424,7 +424,7 @@ proc ::harc::ring::walk {libraries loads cells loop} {
     return $arcs
 }
 
-# The period of the ring by hand: the loop of transitions with the
+# The period of the ring as a hand calculation: the loop of transitions with the
 # greatest delay per token. Returns period (ns), loop (its events),
 # tokens, arcs (each with its delay, slew and load) and the loops
 # counted.

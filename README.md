@@ -21,7 +21,7 @@ Further targets:
 | `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the committed shipped-gate reference and the last sign-off run, at a clean commit (`DATASHEET_OPTIONS=--uncommitted` allows a changed tree and says so in each datasheet) |
 | `make dims-check` | every 2-input function generated in DIMS and DIMxS and simulated at gate level with iverilog, the HARC Verilog models and the kit's `sg13g2_stdcell.v`; results in `build/dims/functions.md` |
 | `make block` | the demonstration block: the AND gates from the generator, ORFS placement and routing with the HARC LEF, GDS and Liberty, Magic's extraction of the routed GDS and the netlist that the block benches simulate, `build/block/harc_demo.spice` |
-| `tclsh scripts/ring_hand.tcl VALUES.csv` | the ring's measured cycle time and energy at typ_1p20V_25C against the figures worked by hand from the Liberty and the extracted block |
+| `tclsh scripts/ring_hand.tcl VALUES.csv` | the ring's measured cycle time and energy at typ_1p20V_25C against the hand calculation from the Liberty and the extracted block |
 | `make template` | the template part of `rules/sg13g2_template.tcl`, read again from the kit's LEF and GDS |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build, and the shipped-gate reference into `views/baseline/` |
 
@@ -72,7 +72,7 @@ On this platform the Liberty must be given through `ADDITIONAL_TYP_LIBS`, `ADDIT
 
 The kit's `pdn.tcl` places TopMetal straps at a 75.6 um pitch and needs a core at least 53.6 um wide. A smaller block either grows its die or brings its own grid through `PDN_TCL`, as `block/pdn.tcl` does with Metal1 rails and two TopMetal1 straps per supply.
 
-A C-element netlist is written by hand or by `scripts/dims.tcl`, so it enters as a synthesised netlist (`SYNTH_NETLIST_FILES`) and Yosys never restructures it. A buffer or a resized gate on an isochronic fork can break the delay-insensitive assumptions, so the flow must leave the nets alone:
+A C-element netlist is structural, written directly or by `scripts/dims.tcl`, so it enters as a synthesised netlist (`SYNTH_NETLIST_FILES`) and Yosys never restructures it. A buffer or a resized gate on an isochronic fork can break the delay-insensitive assumptions, so the flow must leave the nets alone:
 
 ```make
 export PRE_FLOORPLAN_TCL = $(HARC)/block/keep.tcl   # supplies, then dont_touch on every net and cell

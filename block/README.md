@@ -1,6 +1,6 @@
 # Demonstration block
 
-The block harc_demo is placed and routed by ORFS with every HARC row cell. It holds a four-stage weak-conditioned half-buffer (WCHB) ring of one dual-rail bit and a 2-input AND gate that is built twice from the same inputs, once in DIMS and once in DIMxS. The AND gates come from the generator (`scripts/dims.tcl`), while the ring (`wchb_ring.v`) and the top (`harc_demo.v`) are written by hand. `make block` routes the block, extracts it with Magic and writes `build/block/harc_demo.spice`, in which every cell is called by its own port order.
+The block harc_demo is placed and routed by ORFS with every HARC row cell. It holds a four-stage weak-conditioned half-buffer (WCHB) ring of one dual-rail bit and a 2-input AND gate that is built twice from the same inputs, once in DIMS and once in DIMxS. The AND gates come from the generator (`scripts/dims.tcl`), while the ring (`wchb_ring.v`) and the top (`harc_demo.v`) are written directly as structural Verilog. `make block` routes the block, extracts it with Magic and writes `build/block/harc_demo.spice`, in which every cell is called by its own port order.
 
 ## Ports
 
@@ -75,11 +75,11 @@ The and bench holds the ring in reset and drives a and b from a digital four-pha
 
 These were measured on the block as routed and extracted at commit ba0ebf8 by `signoff sim signoff/harc.toml ring` and `signoff sim signoff/harc.toml and`, each of which runs its bench at both corners of its rows.
 
-## Hand check
+## Hand calculation
 
 The unit tests compare the measured cycle time and energy at typ_1p20V_25C with figures worked from the Liberty of the corner (`tcl/harc/ring.tcl`, run by `tclsh scripts/ring_hand.tcl VALUES.csv` and by `tests/ring.test`). Each must lie within 25 % of its hand figure, which catches a count that is off by a factor of two.
 
-The cycle time by hand is the greatest delay per token over the loops of the ring's transition graph. Every arc is looked up in the Liberty at the load of the net it drives (the pin capacitances of its fanout plus the extracted wiring of the net) and with the output transition of the arc before it as its input slew. Of 24 loops, the one that sets the period is the enable loop, which holds one token. On it an empty stage travels backward through all four stages, each step a C-element switched through its enable and then the completion gate after it.
+The hand calculation takes the cycle time as the greatest delay per token over the loops of the ring's transition graph. Every arc is looked up in the Liberty at the load of the net it drives (the pin capacitances of its fanout plus the extracted wiring of the net) and with the output transition of the arc before it as its input slew. Of 24 loops, the one that sets the period is the enable loop, which holds one token. On it an empty stage travels backward through all four stages, each step a C-element switched through its enable and then the completion gate after it.
 
 | From | To | Instance | Pin | Slew (ns) | Load (fF) | Delay (ns) |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The cycle time by hand is the greatest delay per token over the loops of the rin
 
 The sum is 1.091 ns against 1.093 ns measured. The same loop with every edge inverted gives 1.082 ns, the handshake between stages 1 and 2 gives 1.017 ns, and the forward waves of data and spacer, which pass each stage through its data input, give 0.662 ns and 0.622 ns. The hand figure leaves out the coupling between switching nets (coupling capacitance is taken as grounded) and any overlap of input transitions at the C-elements.
 
-The energy by hand is 276.4 fJ against 281.6 fJ measured. The ten nets of the ring that switch once up and once down in a cycle carry 69.95 fF of wiring and pin capacitance, which gives 100.7 fJ as C times VDD squared. The remaining 175.7 fJ is the Liberty internal energy of the cell driving each of those nets on each edge, which covers the drain and internal node capacitance and the short-circuit current of the cells. The net capacitance alone is about a third of the measured energy, so it is no useful check by itself. The hand figure leaves out the f-rail cells, which switch inside but not at their outputs when their enables change, the idle AND gates and the leakage of the block.
+The energy from the hand calculation is 276.4 fJ against 281.6 fJ measured. The ten nets of the ring that switch once up and once down in a cycle carry 69.95 fF of wiring and pin capacitance, which gives 100.7 fJ as C times VDD squared. The remaining 175.7 fJ is the Liberty internal energy of the cell driving each of those nets on each edge, which covers the drain and internal node capacitance and the short-circuit current of the cells. The net capacitance alone is about a third of the measured energy, so it is no useful check by itself. The hand figure leaves out the f-rail cells, which switch inside but not at their outputs when their enables change, the idle AND gates and the leakage of the block.
 
 ## Planted faults
 
