@@ -279,11 +279,11 @@ The demonstration block holds a 2-input AND in both styles and a four-stage weak
 
 Reset must leave data in exactly one ring stage and spacers in the other three. A four-stage WCHB ring has room for only one token, so a reset with data in stages 1 and 3 and spacers in 2 and 4 leaves every stage waiting for a neighbour and deadlocks.
 
-After reset is released, the routed ring must complete at least four cycles, so the token returns to its first stage four times. Each AND block must return the correct data for all four input pairs and a spacer after its inputs return to spacers. Both rows hold at typ_1p20V_25C and slow_1p08V_125C on the netlist extracted from the routed block. The ring's cycle time and energy per cycle are reported at both corners and gate nothing.
+After reset is released, the routed ring must complete at least four cycles, so the token returns to its first stage four times. Each AND block must return the correct data for all four input pairs and a spacer after its inputs return to spacers. The spec rows ``ring_cycles``, ``dims_pairs`` and ``dimxs_pairs`` judge these at typ_1p20V_25C and slow_1p08V_125C on the netlist extracted from the routed block. The ring's cycle time and energy per cycle are reported at both corners as stretch rows and gate nothing.
 
 The generator is checked apart from the block. All 16 functions of two inputs are generated and simulated in both styles, and each must give the correct data and a spacer for all four input pairs.
 
 Status
 ------
 
-The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The generator passes its gate-level check for all 16 functions in both styles. The demonstration block is placed and routed with all five cells, passes sign-off's routed check, and its ring and AND rows hold on the extracted block at typ_1p20V_25C and slow_1p08V_125C. The hardening checker, the glitch and charge benches and the hardening report are not built yet. Each is listed in ``signoff/pending`` with its reason.
+The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The generator passes its gate-level check for all 16 functions in both styles, and the planted generator faults dims_minterm_and and dims_minterm_b_only are caught. The demonstration block is placed and routed with all five cells, passes sign-off's routed check, and its ring and AND rows hold on the extracted block at typ_1p20V_25C and slow_1p08V_125C. The planted block faults ring_two_tokens and dimxs_rails_swapped are caught. The hardening checker, the glitch and charge benches and the hardening report are not built yet. Each is listed in ``signoff/pending`` with its reason.
