@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {budget liberty block ring} {
+foreach part {budget liberty block dims forks ring} {
     source [file join $root tcl harc $part.tcl]
 }
 

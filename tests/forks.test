@@ -139,7 +139,7 @@ test forks-escape-3 {escaped names read as their letters} -body {
 
 test forks-assign-1 {an assign statement is an error} -body {
     ::forks_test::check [::forks_test::patched assign]
-} -returnCodes error -match glob -result {*harc_demo_routed.v:36: "assign" is not read by the fork check}
+} -returnCodes error -match glob -result {*harc_demo_routed.v:36: "assign" is not read in a structural netlist}
 
 test forks-garbled-1 {a lost comma is an error} -body {
     ::forks_test::check [::forks_test::patched garbled]

@@ -9,7 +9,7 @@ namespace eval ::ring_test {
     variable orders {C2_X1 {A B Q VDD VSS} sg13g2_inv_1 {Y A VDD VSS}}
 }
 
-foreach part {budget liberty block ring} {
+foreach part {budget liberty block dims forks ring} {
     source [file join $::ring_test::root tcl harc $part.tcl]
 }
 file delete -force $::ring_test::work
@@ -256,7 +256,7 @@ test ring-module-2 {a missing module fails} -body {
 
 test ring-module-3 {a statement that is not an instance fails} -body {
     ::harc::ring::module "module odd (a);\n    input a;\n    assign b = a;\nendmodule\n" odd
-} -returnCodes error -result {ring: cannot read the statement 'assign b = a' of module odd}
+} -returnCodes error -result {verilog:3: "assign" is not read in a structural netlist}
 
 # the event graph
 

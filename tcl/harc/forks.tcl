@@ -158,7 +158,7 @@ proc ::harc::forks::module {stateName} {
                 dict set wires $wire 1
             }
         } elseif {$kind eq "keyword"} {
-            error "$source:$itemLine: \"$text\" is not read by the fork check"
+            error "$source:$itemLine: \"$text\" is not read in a structural netlist"
         } elseif {$kind eq "name"} {
             set item [instance state $text $itemLine]
             foreach other $instances {

@@ -54,36 +54,20 @@ proc ::harc::ring::readText {path what} {
 # Instances of a structural Verilog module as {name {cell CELL pins {PIN
 # NET ...}}}, with named connections only.
 proc ::harc::ring::module {text name} {
-    regsub -all {//[^\n]*} $text "" text
-    regsub -all {/\*.*?\*/} $text "" text
-    if {![regexp -indices "module\\s+$name\\s*\\((\[^)\]*)\\)\\s*;" $text header list]} {
+    set modules [::harc::forks::parse $text verilog]
+    if {![dict exists $modules $name]} {
         error "ring: no module $name in the Verilog"
     }
-    set ports [string range $text {*}$list]
-    set end [string first endmodule $text [lindex $header 1]]
-    if {$end < 0} {
-        error "ring: module $name has no endmodule"
-    }
-    set body [string range $text [lindex $header 1]+1 $end-1]
+    set item [dict get $modules $name]
     set instances {}
-    foreach statement [split $body ";"] {
-        set statement [string trim $statement]
-        if {$statement eq ""} continue
-        set words [regexp -all -inline {\S+} $statement]
-        if {[lindex $words 0] in {input output inout wire}} continue
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $statement -> cell instance connections]} {
-            error "ring: cannot read the statement '$statement' of module $name"
-        }
+    foreach instance [dict get $item instances] {
         set pins {}
-        foreach {- pin net} [regexp -all -inline {\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)} $connections] {
-            dict set pins $pin $net
+        dict for {pin net} [dict get $instance connections] {
+            if {$net ne ""} {dict set pins $pin $net}
         }
-        if {![dict size $pins]} {
-            error "ring: instance $instance of module $name has no named connection"
-        }
-        dict set instances $instance [dict create cell $cell pins $pins]
+        dict set instances [dict get $instance name] [dict create cell [dict get $instance cell] pins $pins]
     }
-    return [dict create ports [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $ports] instances $instances]
+    return [dict create ports [dict get $item ports] instances $instances]
 }
 
 # The extracted block: its instances as {name {cell CELL pins {PIN NET}}}
