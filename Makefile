@@ -111,15 +111,14 @@ datasheet: $(LIBS)
 	tclsh scripts/datasheet.tcl $(DATASHEET_OPTIONS) $(CELLS)
 
 # demonstration block: the AND gates from the generator, the ring and the
-# top as written in block/, placed and routed by ORFS with the committed Liberty, so
-# that it can run before characterisation
+# top as written in block/, placed and routed by ORFS with the committed
+# Liberty, so that it can run before characterisation
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/harc_demo/base
 BLOCK_ROUTED := $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.v
 VIEW_LIBS := $(foreach corner,$(LIB_CORNERS),views/lib/$(corner)/harc_$(corner).lib)
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK) HARC_ROOT=$(CURDIR)
-MAGIC_BLOCK := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 BLOCK_SOURCES := $(BLOCK)/src/and_dims.v $(BLOCK)/src/and_dimxs.v block/wchb_ring.v block/harc_demo.v
 
@@ -147,7 +146,7 @@ $(BLOCK_ROUTED) &: $(BLOCK)/harc_demo.v block/config.mk block/harc_demo.sdc bloc
 $(BLOCK)/extract/harc_demo.magic.spice: $(BLOCK_RESULTS)/6_final.gds scripts/extract_block.tcl
 	rm -rf $(BLOCK)/extract && mkdir -p $(BLOCK)/extract
 	cd $(BLOCK)/extract && HARC_BLOCK_GDS=$(CURDIR)/$< HARC_BLOCK_TOP=harc_demo \
-	$(MAGIC_BLOCK) $(CURDIR)/scripts/extract_block.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	$(MAGIC) $(CURDIR)/scripts/extract_block.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 
 $(BLOCK)/harc_demo.spice: $(BLOCK)/extract/harc_demo.magic.spice block/harc_demo.v $(NETLISTS) tcl/harc/block.tcl scripts/block_netlist.tcl
 	tclsh scripts/block_netlist.tcl harc_demo block/harc_demo.v $< $@
