@@ -190,8 +190,8 @@ test budget-25 {a corner set again in an include is one corner} -body {
 # raise Q. Held 1, the high one falling or RESET_B falling drops it.
 test budget-hardening-1 {vulnerable states and glitch inputs of C2R_X1} -body {
     set cell [::harc::describe::load [file join $::budget_test::root tests cases cells C2R_X1.tcl]]
-    lmap state [::harc::budget::vulnerable $cell] {
-        list $state [::harc::budget::glitches $cell $state]
+    lmap state [::harc::describe::vulnerable $cell] {
+        list $state [::harc::describe::glitches $cell $state]
     }
 } -result {{{{0 1 1} 0} A} {{{0 1 1} 1} {B RESET_B}} {{{1 0 1} 0} B} {{{1 0 1} 1} {A RESET_B}}}
 
@@ -201,8 +201,8 @@ test budget-hardening-2 {glitch inputs of C2N_X1 and ACP2_X1} -body {
     set found {}
     foreach name {C2N_X1 ACP2_X1} {
         set cell [::harc::describe::load [file join $::budget_test::root tests cases cells $name.tcl]]
-        lappend found [lmap state [::harc::budget::vulnerable $cell] {
-            list $state [::harc::budget::glitches $cell $state]
+        lappend found [lmap state [::harc::describe::vulnerable $cell] {
+            list $state [::harc::describe::glitches $cell $state]
         }]
     }
     set found
@@ -318,8 +318,8 @@ test budget-hardening-14 {glitch inputs of C2_X1 and C2S_X1} -body {
     set found {}
     foreach name {C2_X1 C2S_X1} {
         set cell [::harc::describe::load [file join $::budget_test::root tests cases cells $name.tcl]]
-        lappend found [lmap state [::harc::budget::vulnerable $cell] {
-            list $state [::harc::budget::glitches $cell $state]
+        lappend found [lmap state [::harc::describe::vulnerable $cell] {
+            list $state [::harc::describe::glitches $cell $state]
         }]
     }
     set found

@@ -299,35 +299,6 @@ proc ::harc::budget::benchRuns {config} {
 
 # hardening
 
-# states {vector held} in which neither stack drives, so that the stored
-# value holds only through the keeper; vectors are in input order
-proc ::harc::budget::vulnerable {cell} {
-    set found {}
-    foreach vector [::harc::describe::vectors [llength [cellInputs $cell]]] {
-        if {[::harc::describe::following $cell $vector 0] == 0
-                && [::harc::describe::following $cell $vector 1] == 1} {
-            lappend found [list $vector 0] [list $vector 1]
-        }
-    }
-    return $found
-}
-
-# inputs whose flip in the state drives the next state to the complement
-# of the held value
-proc ::harc::budget::glitches {cell state} {
-    lassign $state vector held
-    set inputs [cellInputs $cell]
-    set found {}
-    foreach input $inputs {
-        set at [lsearch -exact $inputs $input]
-        set flipped [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
-        if {[::harc::describe::following $cell $flipped $held] != $held} {
-            lappend found $input
-        }
-    }
-    return $found
-}
-
 proc ::harc::budget::cellInputs {cell} {
     set found [::harc::describe::inputs $cell]
     if {![llength $found]} {
@@ -453,12 +424,12 @@ proc ::harc::budget::hardeningRuns {config {descriptions ""} {parameters ""}} {
     set runs 0
     foreach name $names {
         set cell [::harc::describe::load [file join $descriptions $name.tcl]]
-        set states [vulnerable $cell]
+        set states [::harc::describe::vulnerable $cell]
         if {![llength $states]} {
             error "budget: $name has no vulnerable state, so nothing of it would be hardened"
         }
         foreach state $states {
-            incr runs [expr {[llength [glitches $cell $state]] * $glitch + 2 * $charge}]
+            incr runs [expr {[llength [::harc::describe::glitches $cell $state]] * $glitch + 2 * $charge}]
         }
     }
     return [expr {$runs * [llength [dict get $parameters corners]]}]

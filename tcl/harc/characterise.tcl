@@ -586,7 +586,9 @@ proc ::harc::characterise::workers {} {
 }
 
 # Each task is a dict with deck, runs and require (batched, with alterparam
-# and reset) or deck and require alone (one run). Tasks go to a bounded
+# and reset), deck and require alone (one run), or call and source (a
+# command run after sourcing the files, given -dir and returning a dict
+# that counts its ngspice runs in runs). Tasks go to a bounded
 # pool of child tclsh processes, each with its own run folder and one
 # ngspice process at a time. The result holds, for each task, its runs'
 # measures; any failed run fails the whole call.
@@ -617,7 +619,12 @@ proc ::harc::characterise::pool {tasks folder {count ""}} {
             set task [lindex $tasks $index]
             set dir [file join $folder worker-$slot]
             set script [list source $spice]
-            if {[dict exists $task runs]} {
+            if {[dict exists $task call]} {
+                foreach part [dict get $task source] {
+                    append script \n [list source $part]
+                }
+                append script \n [list set work [concat [dict get $task call] [list -dir $dir]]]
+            } elseif {[dict exists $task runs]} {
                 append script \n [list set work [list ::harc::spice::batch [dict get $task deck] \
                     [dict get $task runs] -dir $dir -require [dict get $task require]]]
             } else {
@@ -654,7 +661,10 @@ proc ::harc::characterise::pool {tasks folder {count ""}} {
         lassign $pool(result,$index) elapsed outcome
         set busy [expr {$busy + $elapsed / 1000.0}]
         set task [lindex $tasks $index]
-        if {[dict exists $task runs]} {
+        if {[dict exists $task call]} {
+            incr runs [dict get $outcome runs]
+            lset results $index $outcome
+        } elseif {[dict exists $task runs]} {
             incr runs [llength [dict get $task runs]]
             set number 0
             set measures {}

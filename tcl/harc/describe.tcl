@@ -288,3 +288,74 @@ proc ::harc::describe::next {state values} {
     }
     return [expr $script]
 }
+
+# vulnerable states
+
+# states {vector held} in which neither stack drives, so that the held
+# output value stays only through the keeper; vectors are in input order
+proc ::harc::describe::vulnerable {cell} {
+    set count [llength [inputs $cell]]
+    if {!$count} {
+        error "harc: [dict get $cell name] has no input"
+    }
+    set found {}
+    foreach vector [vectors $count] {
+        if {[following $cell $vector 0] == 0 && [following $cell $vector 1] == 1} {
+            lappend found [list $vector 0] [list $vector 1]
+        }
+    }
+    return $found
+}
+
+# inputs whose flip in the state drives the next state to the complement
+# of the held value
+proc ::harc::describe::glitches {cell state} {
+    lassign $state vector held
+    set inputs [inputs $cell]
+    set found {}
+    foreach input $inputs {
+        set at [lsearch -exact $inputs $input]
+        set flipped [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
+        if {[following $cell $flipped $held] != $held} {
+            lappend found $input
+        }
+    }
+    return $found
+}
+
+# an output is inverted when every input at 1 drives it to 0
+proc ::harc::describe::inverted {cell} {
+    set ones [lrepeat [llength [inputs $cell]] 1]
+    if {[following $cell $ones 0] != [following $cell $ones 1]} {
+        error "harc: [dict get $cell name] holds its output with every input at 1"
+    }
+    return [expr {[following $cell $ones 0] == 0}]
+}
+
+# stored C-element value of a state, the complement of the output's for
+# an inverted output
+proc ::harc::describe::stored {cell state} {
+    return [expr {[lindex $state 1] ^ [inverted $cell]}]
+}
+
+# A state is named by its inputs and the stored value (100 is A = 1, B = 0,
+# 0 stored). Inputs at one level in every vulnerable state, a reset held
+# off for example, are left out of the name unless every input is.
+proc ::harc::describe::label {cell state} {
+    set states [vulnerable $cell]
+    set inputs [inputs $cell]
+    set kept {}
+    for {set at 0} {$at < [llength $inputs]} {incr at} {
+        if {[llength [lsort -unique [lmap other $states {lindex $other 0 $at}]]] > 1} {
+            lappend kept $at
+        }
+    }
+    if {![llength $kept]} {
+        set kept [lsearch -all $inputs *]
+    }
+    set text ""
+    foreach at $kept {
+        append text [lindex $state 0 $at]
+    }
+    return $text[stored $cell $state]
+}

@@ -410,3 +410,93 @@ proc ::harc::spice::batch {deck runs args} {
     }
     return $results
 }
+
+# sessions
+
+# A session keeps one ngspice process in pipe mode on a loaded deck, so
+# that a search can choose each run from the last one without loading the
+# models again. ask sends commands and reads up to a marker; its result is
+# "ok MEASURES" or "failed MESSAGE", as a batched run's is. The prompt
+# lines that echo each command are dropped before the output is read.
+proc ::harc::spice::start {deck args} {
+    set options [readOptions start $args {-dir}]
+    set deck [checkDeck $deck]
+    if {[regexp {[\s"]} $deck]} {
+        error "spice: session deck path '$deck' holds a space or quote"
+    }
+    lassign [prepare [dict get $options -dir]] dir ngspice
+    set log [file join $dir ngspice.log]
+    set channel [open |[list env -C $dir OMP_NUM_THREADS=1 stdbuf -oL -eL $ngspice -p 2>@1] r+]
+    fconfigure $channel -buffering line -translation lf
+    set session [dict create channel $channel deck $deck log $log asked 0 dir $dir]
+    set logChannel [open $log w]
+    close $logChannel
+    lassign [exchange $session [list "source $deck"]] session text
+    check [readOutput $text] "loading $deck (log $log)" "" {}
+    return $session
+}
+
+proc ::harc::spice::exchange {session commands} {
+    set channel [dict get $session channel]
+    set asked [dict get $session asked]
+    incr asked
+    dict set session asked $asked
+    set marker "@harc ask $asked"
+    foreach command $commands {
+        if {[string first \n $command] >= 0} {
+            error "spice: a session command holds a line break: '$command'"
+        }
+        puts $channel $command
+    }
+    puts $channel "echo \"$marker\""
+    flush $channel
+
+    set text ""
+    set found 0
+    while {[gets $channel line] >= 0} {
+        if {$line eq $marker} {
+            set found 1
+            break
+        }
+        if {[regexp {^ngspice [0-9]+ -> } $line]} {
+            continue
+        }
+        append text $line\n
+    }
+    set logChannel [open [dict get $session log] a]
+    puts $logChannel "* ask $asked\n[join $commands \n]\n* output\n$text"
+    close $logChannel
+    if {!$found} {
+        catch {close $channel}
+        error "spice: the session on [dict get $session deck] ended before its answer\
+            (log [dict get $session log])"
+    }
+    return [list $session $text]
+}
+
+# -limit caps the points of every analysis, -require names the measures
+# that must be present
+proc ::harc::spice::ask {sessionName commands args} {
+    upvar 1 $sessionName session
+    set options [readOptions ask $args {-limit -require}]
+    lassign [exchange $session $commands] session text
+    set result [readOutput $text]
+    if {[llength [dict get $result points]] == 0} {
+        dict lappend result problems 0 "no analysis ran"
+    }
+    if {[catch {
+        check $result "ask [dict get $session asked] of [dict get $session deck] (log [dict get $session log])" \
+            [dict get $options -limit] [dict get $options -require]
+    } outcome]} {
+        return [list failed $outcome]
+    }
+    return [list ok $outcome]
+}
+
+proc ::harc::spice::stop {session} {
+    set channel [dict get $session channel]
+    if {[catch {puts $channel quit; flush $channel; read $channel} message]
+            || [catch {close $channel} message]} {
+        error "spice: the session on [dict get $session deck] ended badly: $message"
+    }
+}
