@@ -155,3 +155,24 @@ $(BLOCK)/harc_demo.spice: $(BLOCK)/extract/harc_demo.magic.spice block/harc_demo
 $(BLOCK)/forks.txt: $(BLOCK_RESULTS)/6_final.v $(BLOCK_SOURCES) views/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib \
 		tcl/harc/forks.tcl tcl/harc/liberty.tcl tcl/harc/dims.tcl scripts/check_forks.tcl
 	tclsh scripts/check_forks.tcl -report $@ $(BLOCK_SOURCES) $<
+
+# hardening study: the coarse glitch grid and the charge of X and Q at
+# typ and slow in CI; the shipped-gate reference is made outside CI and
+# committed by update-baseline-hardening
+.PHONY: hardening hardening-report update-baseline-hardening
+
+HARDENING := build/hardening
+HARDENING_CORNERS := typ_1p20V_25C slow_1p08V_125C
+HARDENING_OPTIONS := $(foreach corner,$(HARDENING_CORNERS),-corner $(corner))
+
+hardening: $(HARDENING)/glitch.txt
+
+$(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl signoff/harc.limits.toml
+	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -out $@ $(CELLS)
+
+$(HARDENING)/baseline/glitch.txt: $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl scripts/baseline.tcl signoff/harc.limits.toml
+	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -baseline -out $@ $(CELLS)
+
+update-baseline-hardening: $(HARDENING)/baseline/glitch.txt
+	mkdir -p views/baseline
+	cp $(HARDENING)/baseline/glitch.txt views/baseline/glitch.txt

@@ -362,16 +362,20 @@ proc ::harc::glitch::criticalWidth {sessionName context recordName height} {
 
 # One deck's CI study: the coarse frontier and the critical width at full
 # height. Options: -dir (the run folder), -limits, -grid (simulate every
-# coarse point instead of bisecting).
+# coarse point instead of bisecting) and -cell (a description given as a
+# dict, for a circuit that has no file of its own).
 proc ::harc::glitch::study {cellPath netlist corner index args} {
-    set options [dict create -dir "" -limits "" -grid 0]
+    set options [dict create -dir "" -limits "" -grid 0 -cell ""]
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "glitch: unknown option $option"
         }
         dict set options $option $value
     }
-    set cell [::harc::describe::load $cellPath]
+    set cell [dict get $options -cell]
+    if {$cell eq ""} {
+        set cell [::harc::describe::load $cellPath]
+    }
     set netlist [file normalize $netlist]
     set plan [lindex [plan $cell] $index]
     if {$plan eq ""} {

@@ -1,0 +1,467 @@
+namespace eval ::harc::hardening {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # keys that every record of a result file must hold
+    variable keys {
+        study {cell corner label input direction vdd frontier critical_width runs}
+        charge {cell corner label node verdict runs}
+    }
+
+    # coarse height steps and the widest coarse width, in ps
+    variable steps 10
+    variable widest 200
+}
+
+# result files
+
+# Records of one kind from a generated result file: comment lines are
+# skipped, and any other line must be a record of that kind with every key.
+proc ::harc::hardening::read {path kind} {
+    variable keys
+    if {![dict exists $keys $kind]} {
+        error "hardening: unknown record kind '$kind'"
+    }
+    if {[catch {open $path} channel]} {
+        error "hardening: result file $path cannot be read"
+    }
+    set text [::read $channel]
+    close $channel
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne $kind
+                || [catch {dict size [lindex $line 1]}]} {
+            error "hardening: $path line $number is not a $kind record"
+        }
+        set record [lindex $line 1]
+        foreach key [dict get $keys $kind] {
+            if {![dict exists $record $key]} {
+                error "hardening: $path line $number has no $key"
+            }
+        }
+        lappend records $record
+    }
+    if {![llength $records]} {
+        error "hardening: $path holds no $kind record"
+    }
+    return $records
+}
+
+# figures
+
+proc ::harc::hardening::isWidth {value} {
+    return [expr {$value eq "none" || ([string is integer -strict $value] && $value > 0)}]
+}
+
+# A width or charge of none means no upset within the search, so it is
+# greater than every figure. The least of two is returned; ties keep the
+# first.
+proc ::harc::hardening::less {first second} {
+    if {$second eq "none"} {
+        return $first
+    }
+    if {$first eq "none"} {
+        return $second
+    }
+    return [expr {$second < $first ? $second : $first}]
+}
+
+# least upsetting height step of a study's coarse frontier, or none
+proc ::harc::hardening::leastStep {study} {
+    variable steps
+    set least none
+    foreach {width step} [dict get $study frontier] {
+        if {$step ne "none" && (![string is integer -strict $step] || $step < 1 || $step > $steps)} {
+            error "hardening: [dict get $study cell] [dict get $study label] has the height step '$step' at $width ps"
+        }
+        set least [less $least $step]
+    }
+    return $least
+}
+
+# The worse state of each direction of one cell at one corner: the least
+# critical width at full height and the least critical height, each with
+# the state and input that gave it.
+proc ::harc::hardening::worst {studies cell corner direction {inputs ""}} {
+    set found [dict create width none width_at "" step none step_at "" vdd ""]
+    set seen 0
+    foreach study $studies {
+        if {[dict get $study cell] ne $cell || [dict get $study corner] ne $corner
+                || [dict get $study direction] ne $direction} {
+            continue
+        }
+        if {$inputs ne "" && [dict get $study input] ni $inputs} {
+            continue
+        }
+        incr seen
+        set width [dict get $study critical_width]
+        if {![isWidth $width]} {
+            error "hardening: $cell [dict get $study label] at $corner has the critical width '$width'"
+        }
+        set at "[dict get $study label] [dict get $study input]"
+        if {[dict get $found width_at] eq "" || [less [dict get $found width] $width] ne [dict get $found width]} {
+            dict set found width $width
+            dict set found width_at $at
+        }
+        set step [leastStep $study]
+        if {[dict get $found step_at] eq "" || [less [dict get $found step] $step] ne [dict get $found step]} {
+            dict set found step $step
+            dict set found step_at $at
+        }
+        dict set found vdd [dict get $study vdd]
+    }
+    if {!$seen} {
+        error "hardening: no $direction glitch of $cell at $corner"
+    }
+    return $found
+}
+
+proc ::harc::hardening::cells {records} {
+    set found {}
+    foreach record $records {
+        if {[dict get $record cell] ni $found} {
+            lappend found [dict get $record cell]
+        }
+    }
+    return $found
+}
+
+proc ::harc::hardening::corners {records cell} {
+    set found {}
+    foreach record $records {
+        if {[dict get $record cell] eq $cell && [dict get $record corner] ni $found} {
+            lappend found [dict get $record corner]
+        }
+    }
+    return $found
+}
+
+# inputs that hold one level in every vulnerable state, such as a reset
+proc ::harc::hardening::controls {cell} {
+    set states [::harc::describe::vulnerable $cell]
+    set inputs [::harc::describe::inputs $cell]
+    set found {}
+    for {set at 0} {$at < [llength $inputs]} {incr at} {
+        if {[llength [lsort -unique [lmap state $states {lindex $state 0 $at}]]] == 1
+                && [llength $states] > 2} {
+            lappend found [lindex $inputs $at]
+        }
+    }
+    return $found
+}
+
+# The paper's finding on one cell at one corner: the least critical width
+# of the states that store 0 against that of the states that store 1, over
+# glitches on the data inputs. The result is holds, fails or undecided
+# (both none, or equal).
+proc ::harc::hardening::finding {studies cell name corner} {
+    set data [lmap input [::harc::describe::inputs $cell] {
+        if {$input in [controls $cell]} continue
+        set input
+    }]
+    set least {0 none 1 none}
+    set seen {0 0 1 0}
+    foreach study $studies {
+        if {[dict get $study cell] ne $name || [dict get $study corner] ne $corner
+                || [dict get $study input] ni $data} {
+            continue
+        }
+        set stored [string index [dict get $study label] end]
+        if {$stored ni {0 1}} {
+            error "hardening: state '[dict get $study label]' of $name does not end in a stored value"
+        }
+        dict set least $stored [less [dict get $least $stored] [dict get $study critical_width]]
+        dict incr seen $stored
+    }
+    if {![dict get $seen 0] || ![dict get $seen 1]} {
+        error "hardening: $name at $corner lacks the states that store 0 or 1"
+    }
+    set zero [dict get $least 0]
+    set one [dict get $least 1]
+    if {$zero eq $one} {
+        set verdict undecided
+    } elseif {[less $zero $one] eq $zero} {
+        set verdict holds
+    } else {
+        set verdict fails
+    }
+    return [dict create zero $zero one $one verdict $verdict]
+}
+
+# least critical charge of one node over the states, or the verdict that
+# stands for every state (not_sensitive, none_to_cap)
+proc ::harc::hardening::charge {records cell corner node} {
+    set least none
+    set at ""
+    set verdicts {}
+    foreach record $records {
+        if {[dict get $record cell] ne $cell || [dict get $record corner] ne $corner
+                || [dict get $record node] ne $node} {
+            continue
+        }
+        set verdict [dict get $record verdict]
+        lappend verdicts $verdict
+        switch -- $verdict {
+            upset {
+                if {![dict exists $record charge_fc] || ![string is double -strict [dict get $record charge_fc]]
+                        || [dict get $record charge_fc] <= 0} {
+                    error "hardening: $cell $node [dict get $record label] at $corner has no charge"
+                }
+                set value [dict get $record charge_fc]
+                if {$at eq "" || $value < $least} {
+                    set least $value
+                    set at [dict get $record label]
+                }
+            }
+            not_sensitive - none_to_cap {}
+            default {
+                error "hardening: $cell $node [dict get $record label] at $corner has the verdict '$verdict'"
+            }
+        }
+    }
+    if {![llength $verdicts]} {
+        error "hardening: no charge of $node of $cell at $corner"
+    }
+    if {$at eq ""} {
+        set verdict [expr {"none_to_cap" in $verdicts ? "none_to_cap" : "not_sensitive"}]
+        return [dict create charge none at "" verdict $verdict]
+    }
+    return [dict create charge $least at $at verdict upset]
+}
+
+# text
+
+proc ::harc::hardening::volts {step vdd} {
+    variable steps
+    if {$step eq "none"} {
+        return "none"
+    }
+    return "[format %.3f [expr {$vdd * $step / double($steps)}]] V ([expr {100 * $step / $steps}] %)"
+}
+
+proc ::harc::hardening::ps {width} {
+    variable widest
+    return [expr {$width eq "none" ? "none to $widest ps" : "$width ps"}]
+}
+
+proc ::harc::hardening::ratio {down up} {
+    if {$down eq "none" || $up eq "none"} {
+        return "n/a"
+    }
+    return [format %.2f [expr {double($down) / $up}]]
+}
+
+proc ::harc::hardening::fc {entry} {
+    switch -- [dict get $entry verdict] {
+        upset {return "[format %.3g [dict get $entry charge]] fC ([dict get $entry at])"}
+        none_to_cap {return "none to 100 fC"}
+        not_sensitive {return "not sensitive"}
+    }
+}
+
+proc ::harc::hardening::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# Misses against the shipped-gate equivalents: a cell whose least
+# critical width at full height, or least critical charge over its two
+# nodes, is below its equivalent's at the same corner. Each miss is
+# {cell corner figure cell_value base_value}.
+proc ::harc::hardening::misses {studies baseStudies charges baseCharges nodes} {
+    set found {}
+    foreach name [cells $studies] {
+        foreach corner [corners $studies $name] {
+            set own none
+            set base none
+            foreach direction {up down} {
+                set own [less $own [dict get [worst $studies $name $corner $direction] width]]
+                set base [less $base [dict get [worst $baseStudies ${name}_BASE $corner $direction] width]]
+            }
+            if {$own ne "none" && [less $base $own] ne $base} {
+                lappend found [list $name $corner critical_width_ps $own $base]
+            }
+            if {![llength $charges]} {
+                continue
+            }
+            lassign [dict get $nodes $name] storage complement
+            set own none
+            set base none
+            foreach node [list $storage $complement] baseNode [list [baseNode $storage] [baseNode $complement]] {
+                set own [less $own [dict get [charge $charges $name $corner $node] charge]]
+                set base [less $base [dict get [charge $baseCharges ${name}_BASE $corner $baseNode] charge]]
+            }
+            if {$own ne "none" && [less $base $own] ne $base} {
+                lappend found [list $name $corner critical_charge_fc $own $base]
+            }
+        }
+    }
+    return $found
+}
+
+# the equivalent's loop node stands for X
+proc ::harc::hardening::baseNode {node} {
+    return [expr {$node eq "X" ? "hold" : $node}]
+}
+
+# pending rows that a list of misses needs
+proc ::harc::hardening::pendingRows {misses} {
+    set rows {}
+    foreach miss $misses {
+        lassign $miss name corner figure own base
+        set what [expr {$figure eq "critical_width_ps" ? "least critical glitch width at full height" : "least critical charge of X and Q"}]
+        set unit [expr {$figure eq "critical_width_ps" ? "ps" : "fC"}]
+        lappend rows [list "release-0.1:miss:hardening:$name:$corner:$figure" \
+            "$what $own $unit, below the shipped-gate equivalent's $base $unit"]
+    }
+    return $rows
+}
+
+# Pending rows of the misses that signoff/pending lacks, and rows of the
+# form release-0.1:miss:hardening:* there that no miss needs.
+proc ::harc::hardening::comparePending {misses pendingText} {
+    set wanted [lmap row [pendingRows $misses] {lindex $row 0}]
+    set present {}
+    foreach line [split $pendingText \n] {
+        set key [lindex [split [string trim $line]] 0]
+        if {[string match release-0.1:miss:hardening:* $key]} {
+            lappend present $key
+        }
+    }
+    set lacking [lmap key $wanted {if {$key in $present} continue; set key}]
+    set stale [lmap key $present {if {$key in $wanted} continue; set key}]
+    return [dict create lacking $lacking stale $stale]
+}
+
+# Report text. data holds studies, base_studies, charges, base_charges,
+# descriptions (cell name to description), rules (rows of the rules
+# report) and sources (the commands and commit that made each input).
+proc ::harc::hardening::text {data} {
+    variable steps
+    variable widest
+    dict with data {}
+    set names [cells $studies]
+    set lines [list "# Hardening of release 0.1" "" \
+        "<!-- generated by [dict get $sources report]; do not edit -->" ""]
+
+    lappend lines "Each cell is held in every vulnerable state of its next-state function and disturbed in two ways.\
+        A trapezoidal glitch on the input that could flip the stored value measures how much input noise the keeper rides out,\
+        and a double-exponential current pulse on the storage node X and its complement Q measures the charge that a particle strike must deposit.\
+        Every figure below was simulated on the extracted netlist at typ_1p20V_25C and slow_1p08V_125C, and sits beside the same figure for the shipped-gate equivalent that make baseline builds from sg13g2_stdcell." ""
+
+    # glitches
+    lappend lines "## Input glitches" "" \
+        "A run upsets the cell when its output is past VDD/2 and still there 3 ns after the glitch ends.\
+        The critical width is the least upsetting width at full height (VDD), found by bisection to 1 ps between 1 and $widest ps.\
+        The critical height is the least upsetting height of the coarse grid, in steps of VDD/$steps, at any of the widths 2, 5, 10, 20, 50, 100 and $widest ps.\
+        Each figure is the worse state of its direction, named by A, B and the stored value and by the glitched input.\
+        The ratio is the critical width down over the critical width up." ""
+    set rows {}
+    foreach name $names {
+        foreach corner [corners $studies $name] {
+            set up [worst $studies $name $corner up]
+            set down [worst $studies $name $corner down]
+            set baseUp [worst $base_studies ${name}_BASE $corner up]
+            set baseDown [worst $base_studies ${name}_BASE $corner down]
+            set vdd [dict get $up vdd]
+            lappend rows [list $name $corner \
+                "[ps [dict get $up width]] ([dict get $up width_at])" \
+                "[volts [dict get $up step] $vdd]" \
+                "[ps [dict get $down width]] ([dict get $down width_at])" \
+                "[volts [dict get $down step] $vdd]" \
+                [ratio [dict get $down width] [dict get $up width]] \
+                "[ps [dict get $baseUp width]] / [ps [dict get $baseDown width]]"]
+        }
+    }
+    lappend lines [table {Cell Corner {Width up} {Height up} {Width down} {Height down} {Down/up} {Shipped gates, width up / down}} $rows] ""
+    lappend lines "Figures from [dict get $sources glitch], and for the shipped gates from [dict get $sources base_glitch]." ""
+
+    # finding
+    lappend lines "## States that store 0 against states that store 1" "" \
+        "The reference paper found that the states holding 0 at the output fail under smaller input glitches than those holding 1.\
+        For each cell the table compares the least critical width of the states that store 0 with that of the states that store 1, over glitches on the data inputs.\
+        For C2N_X1 the stored value is the complement of QN.\
+        A reset or set input is left out of this comparison and appears in the glitch table above." ""
+    set rows {}
+    set verdicts {}
+    foreach name $names {
+        set cell [dict get $descriptions $name]
+        foreach corner [corners $studies $name] {
+            set result [finding $studies $cell $name $corner]
+            lappend rows [list $name $corner [ps [dict get $result zero]] [ps [dict get $result one]] [dict get $result verdict]]
+            dict lappend verdicts $name [dict get $result verdict]
+        }
+    }
+    lappend lines [table {Cell Corner {Stored 0} {Stored 1} Finding} $rows] ""
+    set holding {}
+    set other {}
+    dict for {name found} $verdicts {
+        if {[lsort -unique $found] eq "holds"} {
+            lappend holding $name
+        } else {
+            lappend other "$name ([join [lsort -unique $found] { and }])"
+        }
+    }
+    if {[llength $holding]} {
+        lappend lines "The finding holds on SG13G2 at every corner run for [join $holding {, }]."
+    }
+    if {[llength $other]} {
+        lappend lines "It does not hold at every corner for [join $other {, }]."
+    }
+    lappend lines ""
+
+    # charge
+    lappend lines "## Critical charge" "" \
+        "The pulse has a 5 ps rise and a 50 ps fall time constant and is signed by the diffusion that collects it.\
+        The search starts at 0.5 fC, doubles to the first upset and then bisects to 2 % of the bracket, up to a cap of 100 fC.\
+        Each figure is the least over the vulnerable states, with the state that gave it.\
+        The shipped-gate equivalent's loop node (hold) stands for X." ""
+    set rows {}
+    foreach name $names {
+        lassign [dict get [dict get $descriptions $name] storage] storage complement
+        foreach corner [corners $studies $name] {
+            set row [list $name $corner]
+            foreach node [list $storage $complement] {
+                lappend row [fc [charge $charges $name $corner $node]]
+            }
+            foreach node [list $storage $complement] {
+                lappend row [fc [charge $base_charges ${name}_BASE $corner [baseNode $node]]]
+            }
+            lappend rows $row
+        }
+    }
+    lappend lines [table {Cell Corner {Storage node} Complement {Shipped gates, storage} {Shipped gates, complement}} $rows] ""
+    lappend lines "The storage node and its complement are X and Q, and for C2N_X1 QN and X.\
+        Figures from [dict get $sources charge], and for the shipped gates from [dict get $sources base_charge]." ""
+
+    # spacing
+    lappend lines "## Storage-node spacing" "" \
+        "The hardening rules of the rules file are measured on each layout by [dict get $sources rules]." ""
+    lappend lines [table {Cell Rule Measured Limit Verdict} $rules] ""
+
+    # misses
+    set missed [misses $studies $base_studies $charges $base_charges \
+        [dict map {name cell} $descriptions {dict get $cell storage}]]
+    lappend lines "## Misses" ""
+    if {![llength $missed]} {
+        lappend lines "Every cell meets or passes its shipped-gate equivalent in least critical width and least critical charge at every corner run."
+    } else {
+        lappend lines "A cell whose least critical width at full height, or least critical charge, is below its shipped-gate equivalent's at the same corner is a miss and stays on the pending list." ""
+        set rows {}
+        foreach miss $missed {
+            lassign $miss name corner figure own base
+            set unit [expr {$figure eq "critical_width_ps" ? "ps" : "fC"}]
+            lappend rows [list $name $corner [expr {$unit eq "ps" ? "critical width" : "critical charge"}] "$own $unit" "$base $unit"]
+        }
+        lappend lines [table {Cell Corner Figure Cell {Shipped gates}} $rows]
+    }
+    lappend lines ""
+    return [join $lines \n]
+}
