@@ -439,7 +439,7 @@ proc ::harc::datasheet::table {header rows} {
     return $lines
 }
 
-proc ::harc::datasheet::text {cell corners libraries baseline equivalent spec sources} {
+proc ::harc::datasheet::text {cell corners libraries baseline equivalent spec sources {hardening {}}} {
     set name [dict get $cell name]
     set output [output $cell]
     set inputs [ports $cell input]
@@ -566,5 +566,8 @@ proc ::harc::datasheet::text {cell corners libraries baseline equivalent spec so
     }
     lappend rows [list "leakage, mean of states (nW)" [nw [dict get $main leakage]] [nw [dict get $baseline leakage]]]
     lappend lines {*}[table [list Figure $name "shipped gates"] $rows]
+    if {[llength $hardening]} {
+        lappend lines "" {*}[lrange $hardening 0 end-1]
+    }
     return "[join $lines \n]\n"
 }
