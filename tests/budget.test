@@ -17,7 +17,7 @@ proc ::budget_test::config {name} {
 # runs at every corner, 3 runs. Fault f1 reruns r3, 2 runs, and f2 fails a
 # check of signoff's own, 0 runs.
 proc ::budget_test::stages {args} {
-    return [dict merge {unit 10 layout 0 extraction 3000 block 0} $args]
+    return [dict merge {unit 10 layout 0 extraction 3000 block 0 faults 0} $args]
 }
 
 # C2_X1 characterises in two cases of at most 8 x 8 points and one leakage
@@ -78,7 +78,7 @@ test budget-4 {an include adds its corners, benches and rows} -body {
 
 test budget-5 {the stage counts, the bench runs and the hardening runs add up} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages] -cap 7000
-} -result {unit 10 layout 0 extraction 3000 characterisation 387 block 0 benches 10 hardening 512 total 3919}
+} -result {unit 10 layout 0 extraction 3000 characterisation 387 block 0 benches 10 hardening 512 faults 0 total 3919}
 
 test budget-6 {a total exactly at the cap passes} -body {
     dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3091] -cap 7000] total

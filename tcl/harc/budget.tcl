@@ -4,14 +4,17 @@ namespace eval ::harc::budget {
 
     # ngspice runs of the CI stages that are not counted from the
     # configuration; unit is the count of ngspice runs that one pass of
-    # tests/all.tcl starts, batched runs counted one by one
+    # tests/all.tcl starts, batched runs counted one by one, and faults the
+    # runs of the [[fault]] entries that run a command, in the clean copy
+    # and the planted one
     variable stages {
         unit 45
         layout 0
         extraction 0
         block 0
+        faults 0
     }
-    variable required {unit layout extraction characterisation block benches hardening}
+    variable required {unit layout extraction characterisation block benches hardening faults}
     variable counted {characterisation benches hardening}
 
     # Hardening benches of CI, for every vulnerable state of every cell.
