@@ -3,6 +3,7 @@ namespace eval ::harc::layout {
     variable place {}
     variable shapes {}
     variable ports {}
+    variable straps {}
     variable rule
     array set rule {
         contact 0.16
@@ -313,6 +314,7 @@ proc ::harc::layout::pin {net x1 y1 x2 y2} {
 proc ::harc::layout::strap {net} {
     variable place
     variable rule
+    variable straps
     set columns {}
     dict for {device item} $place {
         foreach side {left right} {
@@ -333,7 +335,11 @@ proc ::harc::layout::strap {net} {
     set half [expr {$rule(contact) / 2.0 + $rule(metal_surround)}]
     dict for {x span} $columns {
         lassign $span low high
-        rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        set shape [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+        rect metal1 {*}$shape
+        if {![dict exists $straps $net]} {
+            dict set straps $net $shape
+        }
     }
 }
 
@@ -505,10 +511,12 @@ proc ::harc::layout::build {description outdir} {
     variable place
     variable pins
     variable ports
+    variable straps
     set cell $description
     set place [plan $cell]
     set pins {}
     set ports {}
+    set straps {}
     set name [dict get $cell name]
     set devices_cell ${name}_devices
 
@@ -570,6 +578,18 @@ proc ::harc::layout::build {description outdir} {
             label_port $net $kind $rect $index
         }
         incr index
+    }
+
+    # internal storage nets get a plain label on their strap, so that the
+    # hardening checker can find them in the layout; no port is made
+    foreach net [dict get $cell storage] {
+        if {[dict exists $cell ports $net]} continue
+        if {![dict exists $straps $net]} {
+            error "harc: $name: storage net $net has no strap to carry its label"
+        }
+        lassign [dict get $straps $net] x1 y1 x2 y2
+        box [::harc::fmt $x1]um [::harc::fmt $y1]um [::harc::fmt $x2]um [::harc::fmt $y2]um
+        label $net FreeSans 0.1um 0 0 0 c metal1
     }
 
     property FIXED_BBOX [join [lmap value [list 0 0 $width $height] {::harc::fmt $value}]]
