@@ -77,7 +77,7 @@ proc whole_layout {cell} {
 }
 
 proc measure_cell {cell} {
-    global layouts descriptions
+    global layouts descriptions lambda
     set description [::harc::describe::load [file join $descriptions $cell.tcl]]
     if {[dict get $description name] ne $cell} {
         error "the description in $cell.tcl names cell [dict get $description name]"
@@ -88,6 +88,10 @@ proc measure_cell {cell} {
     if {![file readable $mag]} {
         error "no layout at $mag; run make layout first"
     }
+
+    # Magic stops reading at a garbled line and keeps what it has, so the
+    # file is read in full here first
+    ::harc::checker::read_mag $mag $lambda
     load [file rootname $mag]
 
     set layout [whole_layout $cell]

@@ -405,6 +405,18 @@ test hardening-6.14 {a run without cells fails} -body {
         [dict create HARC_HARDENING_OUT [file join $::hardening_test::work none.txt]] check_hardening:
 } -result {1 {check_hardening: no cells given; set HARC_CELLS}}
 
+test hardening-6.15 {a garbled layout fails} -setup {
+    set channel [open [file join $::hardening_test::drawn HSAMEOUT_X1.mag]]
+    set text [read $channel]
+    close $channel
+    regsub {(\n<< ndiff >>\nrect -?\d+ )} $text {\1x} text
+    set channel [open [file join $::hardening_test::drawn HBADMAG_X1.mag] w]
+    puts -nonewline $channel [string map {HSAMEOUT_X1 HBADMAG_X1} $text]
+    close $channel
+} -body {
+    ::hardening_test::spacing_of [::hardening_test::check HBADMAG_X1] HBADMAG_X1
+} -match glob -result {1 - fail {cannot be measured: harc: */HBADMAG_X1.mag line *: coordinate 'x*' is not a whole number}}
+
 # Release cells, from build/mag. C2_X1 by hand from its description's
 # columns and the layout plan (contact to gate 0.19 um, 0.22 um on devices
 # narrower than 0.30 um):

@@ -1,0 +1,17 @@
+cell HBADMAG_X1 {layout with a letter in a coordinate, made by the test from HSAMEOUT_X1}
+
+port A input
+port Q output
+port VDD power
+port VSS ground
+
+net X
+storage X Q
+
+device mpx pmos X A VDD 0.5 0.13
+device mnx nmos X A VSS 0.5 0.13
+device mpq pmos Q X VDD 0.5 0.13
+device mnq nmos Q X VSS 0.5 0.13
+
+column mpx mnx
+column mpq mnq
