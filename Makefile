@@ -159,13 +159,26 @@ $(BLOCK)/forks.txt: $(BLOCK_RESULTS)/6_final.v $(BLOCK_SOURCES) views/lib/typ_1p
 # hardening study: the coarse glitch grid and the charge of X and Q at
 # typ and slow in CI; the shipped-gate reference is made outside CI and
 # committed by update-baseline-hardening
-.PHONY: hardening hardening-report update-baseline-hardening
+.PHONY: hardening hardening-rules glitch-cross hardening-report update-baseline-hardening
 
 HARDENING := build/hardening
 HARDENING_CORNERS := typ_1p20V_25C slow_1p08V_125C
 HARDENING_OPTIONS := $(foreach corner,$(HARDENING_CORNERS),-corner $(corner))
 
-hardening: $(HARDENING)/glitch.txt
+hardening: $(HARDENING)/glitch.txt hardening-rules glitch-cross
+
+# phony, so that a failing run keeps its report
+hardening-rules: $(LAYOUTS) $(DESCRIPTIONS) tcl/harc/checker.tcl scripts/check_hardening.tcl
+	@mkdir -p $(HARDENING)
+	@rm -f $(HARDENING)/rules.txt
+	HARC_CELLS="$(CELLS)" $(MAGIC) scripts/check_hardening.tcl > $(HARDENING)/check.log 2>&1; status=$$?; \
+	grep '^check_hardening:' $(HARDENING)/check.log; \
+	cat $(HARDENING)/rules.txt 2>/dev/null || tail -20 $(HARDENING)/check.log; exit $$status
+
+# the second simulation of one reported critical width and height
+glitch-cross: $(HARDENING)/glitch.txt
+	tclsh scripts/glitch_cross.tcl -figure width
+	tclsh scripts/glitch_cross.tcl -figure height
 
 $(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl signoff/harc.limits.toml
 	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -out $@ $(CELLS)

@@ -244,4 +244,23 @@ test glitchcross-script-3 {an unknown option is refused} -body {
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $::glitchcross_test::work
 }
+# critical height, refused before any run
+
+test glitchcross-height-1 {a first, missing or garbled least height step is refused} -body {
+    set found {}
+    foreach name {height_step_one height_none height_garbled} {
+        catch {::harc::glitchcross::checkHeight [::glitchcross_test::case $name.txt] \
+            [file join $::glitchcross_test::root cells C2_X1.tcl] no_netlist.spice typ_1p20V_25C 100 \
+            [file join [::tcltest::temporaryDirectory] height]} message
+        lappend found $message
+    }
+    join $found \n
+} -result {glitch cross-check: the least upsetting height step of C2_X1 100 at typ_1p20V_25C and 200 ps is '1', which leaves no step below it to run
+glitch cross-check: the least upsetting height step of C2_X1 100 at typ_1p20V_25C and 200 ps is 'none', which leaves no step below it to run
+glitch cross-check: the frontier of C2_X1 100 at typ_1p20V_25C is garbled: '2 none 50'}
+
+test glitchcross-height-2 {an unknown figure stops the script} -body {
+    ::glitchcross_test::script -figure area
+} -result {2 {usage: tclsh scripts/glitch_cross.tcl ?-figure width|height? ?-in FILE? ?-cell NAME? ?-corner NAME? ?-state LABEL? ?-input PIN? ?-dir FOLDER?}}
+
 cleanupTests

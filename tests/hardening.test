@@ -184,4 +184,22 @@ test hardening-miss-3 {pending rows of the misses, lacking and stale} -body {
     list $rows [::harc::hardening::comparePending $misses $text]
 } -result {{{release-0.1:miss:hardening:C2_X1:typ_1p20V_25C:critical_charge_fc {least critical charge of X and Q 8.75 fC, below the shipped-gate equivalent's 8.8 fC}}} {lacking release-0.1:miss:hardening:C2_X1:typ_1p20V_25C:critical_charge_fc stale release-0.1:miss:hardening:C2N_X1:typ_1p20V_25C:critical_width_ps}}
 
+# rules report
+
+test hardening-rules-1 {rows of the rules report, n/a with its reason} -body {
+    ::harc::hardening::rules [file join $::hardening_test::cases rules.txt] C2_X1
+} -result {{C2_X1 storage_node_spacing {2.140 um} {at least 1.000 um} pass} {C2_X1 guard_ring_width - {at least 0.300 um} {n/a, no closed tap ring of Activ around the devices}} {C2_X1 guard_ring_spacing - {at most 0.600 um} {n/a, no closed tap ring of Activ around the devices}}}
+
+test hardening-rules-2 {a failed rule, a wrong header, a missing cell and a missing report fail} -body {
+    set found {}
+    foreach {file names} {rules_fail C2_X1 rules_header C2_X1 rules C2N_X1 no_such_rules C2_X1} {
+        catch {::harc::hardening::rules [file join $::hardening_test::cases $file.txt] $names} message
+        lappend found [regsub {/\S*/} $message {}]
+    }
+    join $found \n
+} -result {hardening: C2_X1 fails storage_node_spacing in rules_fail.txt (0.995 um against at least 1.000 um)
+hardening: rules_header.txt line 5 is not the rules header
+hardening: rules.txt has no rule of C2N_X1
+hardening: rules report no_such_rules.txt cannot be read}
+
 cleanupTests

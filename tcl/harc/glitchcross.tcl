@@ -258,3 +258,60 @@ proc ::harc::glitchcross::check {report cellPath netlist corner label dir {input
     return [dict create study $study below [lindex $sides 0 1] at [lindex $sides 1 1] \
         problems [verdict {*}$sides]]
 }
+
+# Cross-check of one reported critical height: at the widest coarse
+# width, one height step below the least upsetting step must hold and the
+# step itself must upset. The result is a dict as check gives, with the
+# width and the two heights in V.
+proc ::harc::glitchcross::checkHeight {report cellPath netlist corner label dir {input ""} {limits ""}} {
+    set cell [::harc::describe::load $cellPath]
+    set netlist [file normalize $netlist]
+    set name [dict get $cell name]
+    set study [reported $report $name $corner $label $input]
+    set plan ""
+    foreach candidate [::harc::glitch::plan $cell] {
+        if {[dict get $candidate label] eq $label && [dict get $candidate input] eq [dict get $study input]} {
+            set plan $candidate
+        }
+    }
+    if {$plan eq ""} {
+        error "glitch cross-check: $name has no glitch on [dict get $study input] in state $label"
+    }
+    set frontier [dict get $study frontier]
+    if {[catch {dict size $frontier}] || ![llength $frontier]} {
+        error "glitch cross-check: the frontier of $name $label at $corner is garbled: '$frontier'"
+    }
+    set width [lindex $frontier end-1]
+    set step [lindex $frontier end]
+    set steps [dict get $::harc::glitch::coarse heights]
+    if {![string is integer -strict $step] || $step < 2 || $step > $steps} {
+        error "glitch cross-check: the least upsetting height step of $name $label at $corner\
+            and $width ps is '$step', which leaves no step below it to run"
+    }
+    set context [::harc::glitch::context $cell $corner $plan $limits]
+    set vdd [dict get $context vdd]
+    set sides {}
+    set heights {}
+    foreach asked [list [expr {$step - 1}] $step] folder {below at} {
+        set height [::harc::glitch::height $asked $steps $vdd]
+        lappend heights $height
+        set run [direct $cell $corner $plan $netlist $height [expr {$width * 1e-12}] \
+            [file join $dir height-$folder] $limits]
+        lappend sides [list $width $run [faults $run [expr {$width * 1e-12}] $height \
+            [dict get $context base] [dict get $context held] $vdd]]
+    }
+    set problems {}
+    foreach side $sides height $heights expected {0 1} {
+        lassign $side width run faults
+        foreach fault $faults {
+            lappend problems "at [format %.3f $height] V: $fault"
+        }
+        if {[dict get $run upset] != $expected} {
+            lappend problems "at [format %.3f $height] V and $width ps the cell\
+                [expr {$expected ? "holds" : "upsets"}] (output [format %.4f [dict get $run late]] V\
+                after the window), but the study reports [expr {$expected ? "an upset" : "none"}]"
+        }
+    }
+    return [dict create study $study width $width heights $heights below [lindex $sides 0 1] \
+        at [lindex $sides 1 1] problems $problems]
+}

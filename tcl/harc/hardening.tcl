@@ -625,3 +625,48 @@ proc ::harc::hardening::write {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# Rows {cell rule measured limit verdict} of the rules report for the
+# named cells; every cell must have its rows, and every verdict must be
+# pass or n/a.
+proc ::harc::hardening::rules {path names} {
+    if {[catch {open $path} channel]} {
+        error "hardening: rules report $path cannot be read"
+    }
+    set text [::read $channel]
+    close $channel
+    set rows {}
+    set header 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line] || [regexp {^[0-9]+ rows, [0-9]+ failed$} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S(?:\S| (?! ))*} $line]
+        if {!$header} {
+            if {[lrange $fields 0 4] ne {cell rule measured limit verdict}} {
+                error "hardening: $path line $number is not the rules header"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $fields] < 5} {
+            error "hardening: $path line $number is not a rules row"
+        }
+        lassign $fields cell rule measured limit verdict
+        if {$verdict ni {pass n/a}} {
+            error "hardening: $cell fails $rule in $path ($measured against $limit)"
+        }
+        if {$verdict eq "n/a"} {
+            set verdict "n/a, [lindex $fields 5]"
+        }
+        lappend rows [list $cell $rule $measured $limit $verdict]
+    }
+    foreach name $names {
+        if {![llength [lsearch -all -index 0 -exact $rows $name]]} {
+            error "hardening: $path has no rule of $name"
+        }
+    }
+    return [lmap row $rows {expr {[lindex $row 0] in $names ? $row : [continue]}}]
+}
