@@ -22,6 +22,9 @@ Further targets:
 | `make dims-check` | every 2-input function generated in DIMS and DIMxS and simulated at gate level with iverilog, the HARC Verilog models and the kit's `sg13g2_stdcell.v`; results in `build/dims/functions.md` |
 | `make block` | the demonstration block: the AND gates from the generator, ORFS placement and routing with the HARC LEF, GDS and Liberty, Magic's extraction of the routed GDS and the netlist that the block benches simulate, `build/block/harc_demo.spice` |
 | `tclsh scripts/ring_hand.tcl VALUES.csv` | the ring's measured cycle time and energy at typ_1p20V_25C against the hand calculation from the Liberty and the extracted block |
+| `make hardening` | the hardening study of CI: the coarse glitch grid with the critical width at full height (`build/hardening/glitch.txt`), the critical charge of the storage node and its complement (`build/hardening/charge.txt`), both at typ_1p20V_25C and slow_1p08V_125C, the hardening rules on every layout (`make hardening-rules`, `build/hardening/rules.txt`) and the second simulation of one critical width and one critical height (`make glitch-cross`) |
+| `make hardening-report` | `doc/hardening.md` from the CI results and the committed shipped-gate reference, at a clean commit |
+| `make update-baseline-hardening` | the same glitch and charge benches on the shipped-gate equivalents, outside CI, copied into `views/baseline/glitch.txt` and `charge.txt` |
 | `make template` | the template part of `rules/sg13g2_template.tcl`, read again from the kit's LEF and GDS |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build, and the shipped-gate reference into `views/baseline/` |
 
