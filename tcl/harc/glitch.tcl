@@ -170,9 +170,20 @@ proc ::harc::glitch::ports {netlist name} {
 }
 
 # A deck holds one cell in one state with the glitch input flat at its
-# level; each run alters the source. .ic starts the storage node and its
-# complement at the held value.
+# level; each run alters the source.
 proc ::harc::glitch::deck {cell corner plan netlist {limits ""}} {
+    set title "[dict get $cell name] glitch [dict get $plan direction] on [dict get $plan input] in state\
+        [dict get $plan label] at $corner"
+    set lines [concat [list $title] \
+        [setup $cell $corner [dict get $plan state] $netlist $limits [dict get $plan input]] [list .end]]
+    return "[join $lines \n]\n"
+}
+
+# Lines between the title and .end, shared with the charge bench. Every
+# input is flat at its level, the one named glitch from a PWL source that
+# a run can alter. .ic starts the storage node and its complement at the
+# held value.
+proc ::harc::glitch::setup {cell corner state netlist {limits ""} {glitch ""}} {
     variable load
     variable loads
     variable options
@@ -182,11 +193,9 @@ proc ::harc::glitch::deck {cell corner plan netlist {limits ""}} {
     set inputs [::harc::describe::inputs $cell]
     set output [lindex [dict get $cell nextstate] 0]
     lassign [dict get $cell storage] storage complement
-    set held [dict get $plan held]
+    lassign $state vector held
 
-    set lines [list "$name glitch [dict get $plan direction] on [dict get $plan input] in state\
-            [dict get $plan label] at $corner" \
-        [::harc::spice::models [dict get $setting process]] \
+    set lines [list [::harc::spice::models [dict get $setting process]] \
         ".include $netlist" \
         ".include [kitNetlist]" \
         ".temp [dict get $setting temp]" \
@@ -201,9 +210,9 @@ proc ::harc::glitch::deck {cell corner plan netlist {limits ""}} {
             ground {lappend lines "V[node $port] [node $port] 0 0"}
         }
     }
-    foreach input $inputs level [lindex [dict get $plan state] 0] {
+    foreach input $inputs level $vector {
         set value [expr {$level ? $vdd : 0}]
-        if {$input eq [dict get $plan input]} {
+        if {$input eq $glitch} {
             lappend lines "Vglitch [node $input] 0 PWL(0 $value 1e-9 $value)"
         } else {
             lappend lines "V[node $input] [node $input] 0 $value"
@@ -228,8 +237,8 @@ proc ::harc::glitch::deck {cell corner plan netlist {limits ""}} {
         set where [expr {$net in [dict keys [dict get $cell ports]] ? [node $net] : "xdut.[node $net]"}]
         lappend conditions "v($where)=[expr {$level ? $vdd : 0}]"
     }
-    lappend lines ".ic [join $conditions]" ".end"
-    return "[join $lines \n]\n"
+    lappend lines ".ic [join $conditions]"
+    return $lines
 }
 
 # runs

@@ -1,0 +1,5 @@
+* an element the reader does not know
+.subckt STACK A Q VDD VSS
+X0 Q A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+L0 Q VSS 1n
+.ends

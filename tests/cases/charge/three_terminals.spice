@@ -1,0 +1,4 @@
+* a device without its bulk
+.subckt STACK A Q VDD VSS
+X0 Q A VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends
