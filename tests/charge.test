@@ -255,6 +255,20 @@ test charge-netlist-7 {a study on a missing netlist is failed, with no run} -bod
         [string match {*cannot be read} [dict get $result message]] [lindex [::harc::charge::line $result] 0]
 } -result {failed none 0 1 failed}
 
+# result lines
+
+test charge-line-1 {a figure line, and a failed search listed with its message and no figure} -body {
+    set base {cell C2_X1 corner typ_1p20V_25C label 100 node X sign down verdict upset charge_fc 7 low_fc 6.875
+        excursion_v none excursion_node none runs 10}
+    list [::harc::charge::line $base] \
+        [::harc::charge::line [dict merge $base {verdict failed message {at 16 fC: out of range} runs 5}]]
+} -result {{charge {cell C2_X1 corner typ_1p20V_25C label 100 node X sign down verdict upset charge_fc 7 low_fc 6.875 excursion_v none excursion_node none runs 10}} {failed {cell C2_X1 corner typ_1p20V_25C label 100 node X message {at 16 fC: out of range} runs 5}}}
+
+test charge-line-2 {nodes other than storage or all fail} -body {
+    ::harc::charge::targets [::charge_test::stackCell] [::charge_test::case stack.spice] stack \
+        [::charge_test::case stack.spice]
+} -returnCodes error -result {charge: nodes 'stack' are not storage or all}
+
 # deck
 
 test charge-deck-1 {inputs flat, the pulse on the struck node, breakpoints at its start} -body {

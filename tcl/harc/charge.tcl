@@ -457,10 +457,13 @@ proc ::harc::charge::simulate {sessionName context charge direction} {
     incr runs
     lassign [::harc::spice::ask session [commands $context $charge $direction] -limit $limit \
         -require [required $context]] status outcome
-    if {$status ne "ok"} {
-        error $outcome
+    if {$status eq "ok" && ![catch {judge $outcome $context} result]} {
+        return $result
     }
-    return [judge $outcome $context]
+    if {$status eq "ok"} {
+        set outcome $result
+    }
+    error "at [format %.4g $charge] fC: $outcome"
 }
 
 # level before the pulse
@@ -556,14 +559,14 @@ proc ::harc::charge::study {cell netlist corner state node args} {
                 dict set found verdict [dict get $outcome verdict]
                 if {[dict get $outcome verdict] eq "upset"} {
                     dict set found charge_fc [format %.4g [dict get $outcome charge]]
-                    dict set found low_fc [format %.4g [dict get $outcome low]]
-                    set excursion [dict get $outcome result excursion]
-                    if {$excursion ne "none"} {
-                        dict set found excursion_v [format %.3f $excursion]
-                        dict set found excursion_node [dict get $outcome result excursion_node]
-                    }
-                } else {
-                    dict set found low_fc [format %.4g [dict get $outcome low]]
+                }
+                dict set found low_fc [format %.4g [dict get $outcome low]]
+
+                # excursion of the reported run, or of the run at the cap
+                set excursion [dict get $outcome result excursion]
+                if {$excursion ne "none"} {
+                    dict set found excursion_v [format %.3f $excursion]
+                    dict set found excursion_node [dict get $outcome result excursion_node]
                 }
             }
         } finally {
