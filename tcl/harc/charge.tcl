@@ -558,9 +558,9 @@ proc ::harc::charge::study {cell netlist corner state node args} {
                 }} session $context $sign] [dict get $options -parameters]]
                 dict set found verdict [dict get $outcome verdict]
                 if {[dict get $outcome verdict] eq "upset"} {
-                    dict set found charge_fc [format %.4g [dict get $outcome charge]]
+                    dict set found charge_fc [format %.6g [dict get $outcome charge]]
                 }
-                dict set found low_fc [format %.4g [dict get $outcome low]]
+                dict set found low_fc [format %.6g [dict get $outcome low]]
 
                 # excursion of the reported run, or of the run at the cap
                 set excursion [dict get $outcome result excursion]
