@@ -107,7 +107,7 @@ $(BASELINE): scripts/baseline.tcl $(CHARACTERISER) $(DESCRIPTIONS)
 
 # datasheets are written from a clean tree; DATASHEET_OPTIONS=--uncommitted
 # allows a tree with changes, and the datasheet says so
-datasheet: $(LIBS)
+datasheet: $(LIBS) build/hardening/glitch.txt build/hardening/charge.txt hardening-rules
 	tclsh scripts/datasheet.tcl $(DATASHEET_OPTIONS) $(CELLS)
 
 # demonstration block: the AND gates from the generator, the ring and the
@@ -159,13 +159,28 @@ $(BLOCK)/forks.txt: $(BLOCK_RESULTS)/6_final.v $(BLOCK_SOURCES) views/lib/typ_1p
 # hardening study: the coarse glitch grid and the charge of X and Q at
 # typ and slow in CI; the shipped-gate reference is made outside CI and
 # committed by update-baseline-hardening
-.PHONY: hardening hardening-rules glitch-cross hardening-report update-baseline-hardening
+.PHONY: hardening hardening-rules glitch-cross charge hardening-report update-baseline-hardening
 
 HARDENING := build/hardening
 HARDENING_CORNERS := typ_1p20V_25C slow_1p08V_125C
 HARDENING_OPTIONS := $(foreach corner,$(HARDENING_CORNERS),-corner $(corner))
 
-hardening: $(HARDENING)/glitch.txt hardening-rules glitch-cross
+CHARGE := tcl/harc/charge.tcl tcl/harc/glitch.tcl tcl/harc/budget.tcl tcl/harc/spice.tcl \
+	tcl/harc/characterise.tcl scripts/charge.tcl signoff/harc.limits.toml
+
+hardening: $(HARDENING)/glitch.txt $(HARDENING)/charge.txt hardening-rules glitch-cross
+
+$(HARDENING)/charge.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) $(CHARGE)
+	tclsh scripts/charge.tcl $(HARDENING_OPTIONS) -nodes storage -out $@ $(CELLS)
+
+# every node at the five corners, outside CI
+charge: $(HARDENING)/charge_all.txt
+
+$(HARDENING)/charge_all.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) $(CHARGE)
+	tclsh scripts/charge.tcl -nodes all -out $@ $(CELLS)
+
+$(HARDENING)/baseline/charge.txt: $(DESCRIPTIONS) $(DESCRIBE) $(CHARGE) scripts/baseline.tcl
+	tclsh scripts/charge.tcl $(HARDENING_OPTIONS) -baseline -out $@ $(CELLS)
 
 # phony, so that a failing run keeps its report
 hardening-rules: $(LAYOUTS) $(DESCRIPTIONS) tcl/harc/checker.tcl scripts/check_hardening.tcl
@@ -186,6 +201,10 @@ $(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice
 $(HARDENING)/baseline/glitch.txt: $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl scripts/baseline.tcl signoff/harc.limits.toml
 	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -baseline -out $@ $(CELLS)
 
-update-baseline-hardening: $(HARDENING)/baseline/glitch.txt
+# the report is written from a clean tree, as the datasheets are
+hardening-report: $(HARDENING)/glitch.txt $(HARDENING)/charge.txt hardening-rules
+	tclsh scripts/hardening_report.tcl $(DATASHEET_OPTIONS) $(CELLS)
+
+update-baseline-hardening: $(HARDENING)/baseline/glitch.txt $(HARDENING)/baseline/charge.txt
 	mkdir -p views/baseline
-	cp $(HARDENING)/baseline/glitch.txt views/baseline/glitch.txt
+	cp $(HARDENING)/baseline/glitch.txt $(HARDENING)/baseline/charge.txt views/baseline/

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util describe characterise liberty budget datasheet} {
+foreach part {util describe characterise liberty budget datasheet hardening} {
     source [file join $root tcl harc $part.tcl]
 }
 source [file join $root scripts baseline.tcl]
@@ -23,6 +23,7 @@ if {[catch {
     set config [::harc::budget::readConfig [file join $root signoff harc.toml]]
     set values [::harc::datasheet::spec_values [file join $root build signoff harc spec values.csv]]
     set options [expr {$uncommitted ? "--uncommitted " : ""}]
+    set hardening [::harc::hardening::load $root $argv " at commit $commit"]
     foreach name $argv {
         set cell [::harc::describe::load [file join $root cells $name.tcl]]
         set libraries {}
@@ -40,9 +41,13 @@ if {[catch {
             lib "the Liberty files that make datasheet rebuilds at commit $commit" \
             spec "signoff run signoff/harc.toml on the build at commit $commit" \
             baseline "the committed reference $reference, written by tclsh scripts/baseline.tcl (make baseline)"]
+        set plot ${name}_glitch.svg
+        ::harc::characterise::write [file join $root doc datasheets $plot] \
+            [::harc::hardening::plot [dict get $hardening studies] $name [dict get $sources datasheet]]
+        set section [::harc::hardening::section $hardening $name $plot]
         set path [file join $root doc datasheets $name.md]
         ::harc::characterise::write $path \
-            [::harc::datasheet::text $cell $corners $libraries $baseline $equivalent $spec $sources]
+            [::harc::datasheet::text $cell $corners $libraries $baseline $equivalent $spec $sources $section]
         puts "wrote doc/datasheets/$name.md at commit $commit"
     }
 } message]} {

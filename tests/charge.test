@@ -38,14 +38,18 @@ proc ::charge_test::state {cell label} {
 }
 
 # the excursion tells the reported run apart
-proc ::charge_test::probe {threshold charge} {
+# a run at or above ceiling leaves the models' range before it can upset
+proc ::charge_test::probe {threshold ceiling charge} {
     lappend ::charge_test::probed [format %g $charge]
-    return [dict create upset [expr {$charge >= $threshold}] excursion $charge]
+    if {$ceiling ne "" && $charge >= $ceiling} {
+        return [dict create upset 0 excursion $charge range "out at $charge"]
+    }
+    return [dict create upset [expr {$charge >= $threshold}] excursion $charge range ""]
 }
 
-proc ::charge_test::search {threshold} {
+proc ::charge_test::search {threshold {ceiling ""}} {
     set ::charge_test::probed {}
-    set result [::harc::charge::search [list ::charge_test::probe $threshold]]
+    set result [::harc::charge::search [list ::charge_test::probe $threshold $ceiling]]
     return [list [dict get $result verdict] [dict get $result charge] [dict get $result low] \
         [dict get $result runs] $::charge_test::probed]
 }
@@ -65,7 +69,7 @@ proc ::charge_test::context {} {
 
 proc ::charge_test::judge {args} {
     set result [::harc::charge::judge [measures {*}$args] [context]]
-    return [lmap key {upset crossed excursion excursion_node} {dict get $result $key}]
+    return [lmap key {upset crossed excursion excursion_node range} {dict get $result $key}]
 }
 
 # sign from diffusion
@@ -144,8 +148,8 @@ test charge-search-5 {an upset at the cap alone} -body {
 
 # the least upsetting charge comes after a larger one, or is the first
 test charge-search-6 {the least upsetting charge, found last or first} -body {
-    set later [::harc::charge::search [list ::charge_test::probe 6.9]]
-    set first [::harc::charge::search [list ::charge_test::probe 4.0]]
+    set later [::harc::charge::search [list ::charge_test::probe 6.9 {}]]
+    set first [::harc::charge::search [list ::charge_test::probe 4.0 {}]]
     list [dict get $later charge] [dict get $later result excursion] \
         [dict get $first charge] [dict get $first result excursion] [dict get $first low]
 } -result {7.0 7.0 4.0 4.0 3.9375}
@@ -163,7 +167,7 @@ test charge-search-8 {a failed run fails the search} -body {
         if {$charge >= 4} {
             error "spice: ask 3 failed: timestep too small"
         }
-        dict create upset 0
+        dict create upset 0 range ""
     }}}
 } -returnCodes error -result {spice: ask 3 failed: timestep too small}
 
@@ -173,41 +177,64 @@ test charge-search-9 {a search that would need more runs than the budget counts 
         return 9
     }
 } -body {
-    ::harc::charge::search [list ::charge_test::probe 6.9]
+    ::harc::charge::search [list ::charge_test::probe 6.9 {}]
 } -cleanup {
     rename ::harc::budget::chargeRuns {}
     rename ::charge_test::chargeRuns ::harc::budget::chargeRuns
 } -returnCodes error -result {charge: the search needs more than the 9 runs of the budget}
 
+# model range
+
+# upsets from 9 fC, out of range from 14 fC: doubling reaches 16 fC out of
+# range, and the bracket 8 to 16 fC is bisected to an upset
+test charge-search-10 {an out-of-range run caps the search and an upset below it is found} -body {
+    ::charge_test::search 9 14
+} -result {upset 9.0 8.875 12 {0.5 1 2 4 8 16 12 10 9 8.5 8.75 8.875}}
+
+test charge-search-11 {no upset below the range gives out of range with the charge that held} -body {
+    set result [::harc::charge::search [list ::charge_test::probe 30 22]]
+    list [dict get $result verdict] [dict get $result low] [dict get $result ceiling] [dict get $result runs] \
+        [dict get $result result range]
+} -result {out_of_range 21.75 22.0 13 {out at 22.0}}
+
+test charge-search-12 {out of range at the first run} -body {
+    set result [::harc::charge::search [list ::charge_test::probe 30 0.4]]
+    list [dict get $result verdict] [dict get $result low] [dict get $result runs]
+} -result {out_of_range 0.0 1}
+
+test charge-search-13 {a probe result without its range fails} -body {
+    ::harc::charge::search {apply {{charge} {dict create upset 0}}}
+} -returnCodes error -result {key "range" not known in dictionary}
+
 # range rule
 
 test charge-range-1 {in range, crossed and still past VDD/2 later} -body {
     ::charge_test::judge
-} -result {1 1 none {}}
+} -result {1 1 none {} {}}
 
 test charge-range-2 {in range and held} -body {
     ::charge_test::judge late 0.01 tcross 3.755e-9
-} -result {0 0 none {}}
+} -result {0 0 none {} {}}
 
 test charge-range-3 {a node just inside the range before the crossing} -body {
     list [::charge_test::judge lo1 -0.299 lob1 -0.299] [::charge_test::judge hi2 1.499 hib2 1.499]
-} -result {{1 1 none {}} {1 1 none {}}}
+} -result {{1 1 none {} {}} {1 1 none {} {}}}
 
-test charge-range-4 {a node just below the range before the crossing fails} -body {
+test charge-range-4 {a node just below the range before the crossing is out of range, never an upset} -body {
     ::charge_test::judge lo1 -0.301 lob1 -0.301
-} -returnCodes error -match glob -result {*node X reaches -0.301 V before the output crosses VDD/2*}
+} -match glob -result {0 1 -0.301 X {node X reaches -0.301 V before the output crosses VDD/2*}}
 
-test charge-range-5 {a node just above the range before the crossing fails} -body {
+test charge-range-5 {a node just above the range before the crossing is out of range} -body {
     ::charge_test::judge hi2 1.501 hib2 1.501
-} -returnCodes error -match glob -result {*node Q reaches 1.501 V before*}
+} -match glob -result {0 1 1.501 Q {node Q reaches 1.501 V before*}}
 
-test charge-range-6 {out of range without a crossing fails and is never a hold} -body {
+test charge-range-6 {out of range without a crossing is never a hold either} -body {
     ::charge_test::judge late 0.01 tcross 3.755e-9 lo1 -0.5 lob1 -0.5
-} -returnCodes error -match glob -result {*node X reaches -0.500 V*}
+} -match glob -result {0 0 -0.5 X {node X reaches -0.500 V*}}
 
 test charge-range-7 {after the crossing, the furthest excursion is reported, in both orders} -body {
     list [::charge_test::judge lo1 -0.5 hi2 1.9] [::charge_test::judge lo1 -0.8 hi2 1.6]
-} -result {{1 1 1.9 Q} {1 1 -0.8 X}}
+} -result {{1 1 1.9 Q {}} {1 1 -0.8 X {}}}
 
 test charge-range-8 {the output off its rail before the pulse fails} -body {
     ::charge_test::judge pre 0.121
@@ -259,10 +286,10 @@ test charge-netlist-7 {a study on a missing netlist is failed, with no run} -bod
 
 test charge-line-1 {a figure line, and a failed search listed with its message and no figure} -body {
     set base {cell C2_X1 corner typ_1p20V_25C label 100 node X sign down verdict upset charge_fc 7 low_fc 6.875
-        excursion_v none excursion_node none runs 10}
+        ceiling_fc none excursion_v none excursion_node none runs 10}
     list [::harc::charge::line $base] \
         [::harc::charge::line [dict merge $base {verdict failed message {at 16 fC: out of range} runs 5}]]
-} -result {{charge {cell C2_X1 corner typ_1p20V_25C label 100 node X sign down verdict upset charge_fc 7 low_fc 6.875 excursion_v none excursion_node none runs 10}} {failed {cell C2_X1 corner typ_1p20V_25C label 100 node X message {at 16 fC: out of range} runs 5}}}
+} -result {{charge {cell C2_X1 corner typ_1p20V_25C label 100 node X sign down verdict upset charge_fc 7 low_fc 6.875 ceiling_fc none excursion_v none excursion_node none runs 10}} {failed {cell C2_X1 corner typ_1p20V_25C label 100 node X message {at 16 fC: out of range} runs 5}}}
 
 test charge-line-2 {nodes other than storage or all fail} -body {
     ::harc::charge::targets [::charge_test::stackCell] [::charge_test::case stack.spice] stack \

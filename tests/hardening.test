@@ -155,6 +155,28 @@ test hardening-charge-3 {an upset without a charge, an unknown verdict and a mis
         [catch {::harc::hardening::charge $charges C2_X1 $::hardening_test::typ n1} message] $message
 } -result {1 {hardening: C2_X1 X 100 at typ_1p20V_25C has no charge} 1 {hardening: C2_X1 X 100 at typ_1p20V_25C has the verdict 'maybe'} 1 {hardening: no charge of n1 of C2_X1 at typ_1p20V_25C}}
 
+# X left the range in both states, the least at 16.25 fC; QN upset at
+# 17.5 fC and held to 20 fC in the third state, so 17.5 fC stands
+test hardening-charge-4 {a node out of range below its least upset, in both orders} -body {
+    set charges [::hardening_test::charges charges_range]
+    list [::harc::hardening::charge $charges C2N_X1 $::hardening_test::typ X] \
+        [::harc::hardening::charge [lreverse $charges] C2N_X1 $::hardening_test::typ X] \
+        [::harc::hardening::charge $charges C2N_X1 $::hardening_test::typ QN] \
+        [::harc::hardening::charge [lreverse $charges] C2N_X1 $::hardening_test::typ QN]
+} -result {{charge none at 011 verdict out_of_range held 16.25} {charge none at 011 verdict out_of_range held 16.25} {charge 17.5 at 101 verdict upset} {charge 17.5 at 101 verdict upset}}
+
+test hardening-charge-5 {a state that held in range below the least upset leaves the node out of range} -body {
+    set charges [::hardening_test::charges charges_range]
+    lset charges 3 [dict replace [lindex $charges 3] low_fc 17]
+    ::harc::hardening::charge $charges C2N_X1 $::hardening_test::typ QN
+} -result {charge none at 010 verdict out_of_range held 17}
+
+test hardening-charge-6 {an out-of-range state without the charge that held fails} -body {
+    set charges [::hardening_test::charges charges_range]
+    lset charges 0 [dict remove [lindex $charges 0] low_fc]
+    ::harc::hardening::charge $charges C2N_X1 $::hardening_test::typ X
+} -returnCodes error -result {hardening: C2N_X1 X 011 at typ_1p20V_25C has no charge that held}
+
 # misses
 
 # the cell's least width is 36 ps and the equivalent's 36 ps, so no miss;
@@ -182,7 +204,7 @@ test hardening-miss-3 {pending rows of the misses, lacking and stale} -body {
     set rows [::harc::hardening::pendingRows $misses]
     set text "release-0.1:miss:hardening:C2N_X1:typ_1p20V_25C:critical_width_ps old\nnext:cell:1of4 x\n"
     list $rows [::harc::hardening::comparePending $misses $text]
-} -result {{{release-0.1:miss:hardening:C2_X1:typ_1p20V_25C:critical_charge_fc {least critical charge of X and Q 8.75 fC, below the shipped-gate equivalent's 8.8 fC}}} {lacking release-0.1:miss:hardening:C2_X1:typ_1p20V_25C:critical_charge_fc stale release-0.1:miss:hardening:C2N_X1:typ_1p20V_25C:critical_width_ps}}
+} -result {{{release-0.1:miss:hardening:C2_X1:typ_1p20V_25C:critical_charge_fc {least critical charge of the storage node and its complement 8.75 fC, below the shipped-gate equivalent's 8.8 fC}}} {lacking release-0.1:miss:hardening:C2_X1:typ_1p20V_25C:critical_charge_fc stale release-0.1:miss:hardening:C2N_X1:typ_1p20V_25C:critical_width_ps}}
 
 # rules report
 
@@ -201,5 +223,19 @@ test hardening-rules-2 {a failed rule, a wrong header, a missing cell and a miss
 hardening: rules_header.txt line 5 is not the rules header
 hardening: rules.txt has no rule of C2N_X1
 hardening: rules report no_such_rules.txt cannot be read}
+
+# the project's misses against the pending list, from the CI results of
+# make hardening and the committed shipped-gate reference
+test hardening-pending-1 {signoff/pending holds a row for every miss and none that no miss needs} -body {
+    set names {C2_X1 C2N_X1 C2R_X1 C2S_X1 ACP2_X1}
+    set data [::harc::hardening::load $::hardening_test::root $names ""]
+    set misses [::harc::hardening::misses [dict get $data studies] [dict get $data base_studies] \
+        [dict get $data charges] [dict get $data base_charges] \
+        [dict map {name cell} [dict get $data descriptions] {dict get $cell storage}]]
+    set channel [open [file join $::hardening_test::root signoff pending]]
+    set text [read $channel]
+    close $channel
+    ::harc::hardening::comparePending $misses $text
+} -result {lacking {} stale {}}
 
 cleanupTests

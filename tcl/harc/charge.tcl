@@ -270,8 +270,12 @@ proc ::harc::charge::parameters {} {
     return [dict get $::harc::budget::hardening charge]
 }
 
-# probe takes a charge in fC and returns a dict with upset; an error fails
-# the search
+# probe takes a charge in fC and returns a dict with upset and range; an
+# error fails the search. A run that leaves the models' range before the
+# output crosses (range not empty) gives no figure, so it caps the search
+# from above like an upset, and the bracket is bisected between the last
+# run that held and it. A bracket that closes on such a run is out of
+# range, with the greatest charge that held in range.
 proc ::harc::charge::search {probe {parameters ""}} {
     if {$parameters eq ""} {
         set parameters [parameters]
@@ -281,9 +285,15 @@ proc ::harc::charge::search {probe {parameters ""}} {
     set runs 0
     set low 0.0
     set value [expr {double($start)}]
+    set ceiling ""
     while 1 {
         set result [{*}$probe $value]
         incr runs
+        if {[dict get $result range] ne ""} {
+            set high $value
+            set ceiling $result
+            break
+        }
         if {[dict get $result upset]} {
             set high $value
             set reported $result
@@ -295,6 +305,9 @@ proc ::harc::charge::search {probe {parameters ""}} {
         }
         set value [expr {min($value * 2.0, double($cap))}]
     }
+    if {$ceiling ne "" && $low == 0} {
+        return [dict create verdict out_of_range charge none low $low ceiling $high result $ceiling runs $runs]
+    }
     while {$low > 0 && $high - $low > $resolution * $low} {
         if {$runs >= $most} {
             error "charge: the search needs more than the $most runs of the budget"
@@ -302,12 +315,19 @@ proc ::harc::charge::search {probe {parameters ""}} {
         set middle [expr {($low + $high) / 2.0}]
         set result [{*}$probe $middle]
         incr runs
-        if {[dict get $result upset]} {
+        if {[dict get $result range] ne ""} {
+            set high $middle
+            set ceiling $result
+        } elseif {[dict get $result upset]} {
             set high $middle
             set reported $result
+            set ceiling ""
         } else {
             set low $middle
         }
+    }
+    if {$ceiling ne ""} {
+        return [dict create verdict out_of_range charge none low $low ceiling $high result $ceiling runs $runs]
     }
     return [dict create verdict upset charge $high low $low result $reported runs $runs]
 }
@@ -342,6 +362,7 @@ proc ::harc::charge::judge {measures context} {
     set excursion none
     set furthest 0.0
     set node ""
+    set outside ""
     set index 0
     foreach net $names {
         incr index
@@ -352,8 +373,8 @@ proc ::harc::charge::judge {measures context} {
         }
         foreach key [list lob$index hib$index] {
             set value [dict get $measures $key]
-            if {$value < $low || $value > $high} {
-                error "charge: node $net reaches [format %.3f $value] V before the output crosses VDD/2,\
+            if {($value < $low || $value > $high) && $outside eq ""} {
+                set outside "node $net reaches [format %.3f $value] V before the output crosses VDD/2,\
                     outside the models' range of [format %g $low] V to [format %g $high] V"
             }
         }
@@ -367,7 +388,11 @@ proc ::harc::charge::judge {measures context} {
             }
         }
     }
-    return [dict create upset $upset crossed $crossed late $lateValue excursion $excursion excursion_node $node]
+    if {$outside ne ""} {
+        set upset 0
+    }
+    return [dict create upset $upset crossed $crossed late $lateValue excursion $excursion excursion_node $node \
+        range $outside]
 }
 
 # the pulse pushes into the node, so a pull-down has a negative peak
@@ -518,7 +543,7 @@ proc ::harc::charge::study {cell netlist corner state node args} {
     }
     set before $runs
     set found [dict create cell [dict get $cell name] corner $corner label [::harc::describe::label $cell $state] \
-        node [spelling $cell $node] sign none verdict failed charge_fc none low_fc none excursion_v none \
+        node [spelling $cell $node] sign none verdict failed charge_fc none low_fc none ceiling_fc none excursion_v none \
         excursion_node none]
     try {
         set library [dict get $options -library]
@@ -561,6 +586,10 @@ proc ::harc::charge::study {cell netlist corner state node args} {
                     dict set found charge_fc [format %.6g [dict get $outcome charge]]
                 }
                 dict set found low_fc [format %.6g [dict get $outcome low]]
+                if {[dict get $outcome verdict] eq "out_of_range"} {
+                    dict set found ceiling_fc [format %.6g [dict get $outcome ceiling]]
+                    dict set found range [dict get $outcome result range]
+                }
 
                 # excursion of the reported run, or of the run at the cap
                 set excursion [dict get $outcome result excursion]
@@ -615,7 +644,7 @@ proc ::harc::charge::line {result} {
         return [list failed $found]
     }
     set found [dict create]
-    foreach key [concat $keys sign verdict charge_fc low_fc excursion_v excursion_node runs] {
+    foreach key [concat $keys sign verdict charge_fc low_fc ceiling_fc excursion_v excursion_node runs] {
         dict set found $key [dict get $result $key]
     }
     return [list charge $found]
@@ -624,5 +653,8 @@ proc ::harc::charge::line {result} {
 proc ::harc::charge::summary {result} {
     dict with result {}
     set figure [expr {$verdict eq "upset" ? "$charge_fc fC" : $verdict}]
+    if {$verdict eq "out_of_range"} {
+        set figure "held to $low_fc fC, out of range at $ceiling_fc fC"
+    }
     return [format "%-10s %-16s %-5s %-6s %-5s %-14s %s runs" $cell $corner $label $node $sign $figure $runs]
 }

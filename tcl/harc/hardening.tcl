@@ -192,11 +192,16 @@ proc ::harc::hardening::finding {studies cell name corner} {
     return [dict create zero $zero one $one verdict $verdict]
 }
 
-# least critical charge of one node over the states, or the verdict that
-# stands for every state (not_sensitive, none_to_cap)
+# Least critical charge of one node over the states, or the verdict that
+# stands for every state (not_sensitive, none_to_cap). A state that left
+# the models' range before it upset held at least up to its low_fc, so
+# below the least upset it leaves the least unknown: the node is then out
+# of range, held to the least such charge.
 proc ::harc::hardening::charge {records cell corner node} {
     set least none
     set at ""
+    set held none
+    set heldAt ""
     set verdicts {}
     foreach record $records {
         if {[dict get $record cell] ne $cell || [dict get $record corner] ne $corner
@@ -206,15 +211,20 @@ proc ::harc::hardening::charge {records cell corner node} {
         set verdict [dict get $record verdict]
         lappend verdicts $verdict
         switch -- $verdict {
-            upset {
-                if {![dict exists $record charge_fc] || ![string is double -strict [dict get $record charge_fc]]
-                        || [dict get $record charge_fc] <= 0} {
-                    error "hardening: $cell $node [dict get $record label] at $corner has no charge"
+            upset - out_of_range {
+                set key [expr {$verdict eq "upset" ? "charge_fc" : "low_fc"}]
+                if {![dict exists $record $key] || ![string is double -strict [dict get $record $key]]
+                        || [dict get $record $key] < 0 || ($verdict eq "upset" && [dict get $record $key] == 0)} {
+                    error "hardening: $cell $node [dict get $record label] at $corner has no [expr {$verdict eq "upset" ? "charge" : "charge that held"}]"
                 }
-                set value [dict get $record charge_fc]
-                if {$at eq "" || $value < $least} {
+                set value [dict get $record $key]
+                if {$verdict eq "upset" && ($at eq "" || $value < $least)} {
                     set least $value
                     set at [dict get $record label]
+                }
+                if {$verdict eq "out_of_range" && ($heldAt eq "" || $value < $held)} {
+                    set held $value
+                    set heldAt [dict get $record label]
                 }
             }
             not_sensitive - none_to_cap {}
@@ -225,6 +235,9 @@ proc ::harc::hardening::charge {records cell corner node} {
     }
     if {![llength $verdicts]} {
         error "hardening: no charge of $node of $cell at $corner"
+    }
+    if {$heldAt ne "" && ($at eq "" || $held < $least)} {
+        return [dict create charge none at $heldAt verdict out_of_range held $held]
     }
     if {$at eq ""} {
         set verdict [expr {"none_to_cap" in $verdicts ? "none_to_cap" : "not_sensitive"}]
@@ -260,6 +273,7 @@ proc ::harc::hardening::fc {entry} {
         upset {return "[format %.3g [dict get $entry charge]] fC ([dict get $entry at])"}
         none_to_cap {return "none to 100 fC"}
         not_sensitive {return "not sensitive"}
+        out_of_range {return "out of model range, held to [format %.3g [dict get $entry held]] fC ([dict get $entry at])"}
     }
 }
 
@@ -294,12 +308,20 @@ proc ::harc::hardening::misses {studies baseStudies charges baseCharges nodes} {
             lassign [dict get $nodes $name] storage complement
             set own none
             set base none
+            set unknown {}
             foreach node [list $storage $complement] baseNode [list [baseNode $storage] [baseNode $complement]] {
-                set own [less $own [dict get [charge $charges $name $corner $node] charge]]
+                set entry [charge $charges $name $corner $node]
+                set own [less $own [dict get $entry charge]]
+                if {[dict get $entry verdict] eq "out_of_range"} {
+                    lappend unknown $node [dict get $entry held]
+                }
                 set base [less $base [dict get [charge $baseCharges ${name}_BASE $corner $baseNode] charge]]
             }
             if {$own ne "none" && [less $base $own] ne $base} {
                 lappend found [list $name $corner critical_charge_fc $own $base]
+            }
+            foreach {node held} $unknown {
+                lappend found [list $name $corner charge_out_of_range_$node $held $base]
             }
         }
     }
@@ -316,7 +338,12 @@ proc ::harc::hardening::pendingRows {misses} {
     set rows {}
     foreach miss $misses {
         lassign $miss name corner figure own base
-        set what [expr {$figure eq "critical_width_ps" ? "least critical glitch width at full height" : "least critical charge of X and Q"}]
+        if {[regexp {^charge_out_of_range_(.+)$} $figure -> node]} {
+            lappend rows [list "release-0.1:miss:hardening:$name:$corner:$figure" \
+                "$node leaves the models' range (-0.3 V to VDD + 0.3 V) before the output upsets, so it has no critical charge; it held to $own fC"]
+            continue
+        }
+        set what [expr {$figure eq "critical_width_ps" ? "least critical glitch width at full height" : "least critical charge of the storage node and its complement"}]
         set unit [expr {$figure eq "critical_width_ps" ? "ps" : "fC"}]
         lappend rows [list "release-0.1:miss:hardening:$name:$corner:$figure" \
             "$what $own $unit, below the shipped-gate equivalent's $base $unit"]
@@ -354,7 +381,7 @@ proc ::harc::hardening::text {data} {
     lappend lines "Each cell is held in every vulnerable state of its next-state function and disturbed in two ways.\
         A trapezoidal glitch on the input that could flip the stored value measures how much input noise the keeper rides out,\
         and a double-exponential current pulse on the storage node X and its complement Q measures the charge that a particle strike must deposit.\
-        Every figure below was simulated on the extracted netlist at typ_1p20V_25C and slow_1p08V_125C, and sits beside the same figure for the shipped-gate equivalent that make baseline builds from sg13g2_stdcell." ""
+        Every figure below was simulated on the extracted netlist at typ_1p20V_25C and slow_1p08V_125C, and sits beside the same figure for the cell's shipped-gate equivalent, built from sg13g2_stdcell as make baseline describes it." ""
 
     # glitches
     lappend lines "## Input glitches" "" \
@@ -396,24 +423,28 @@ proc ::harc::hardening::text {data} {
         foreach corner [corners $studies $name] {
             set result [finding $studies $cell $name $corner]
             lappend rows [list $name $corner [ps [dict get $result zero]] [ps [dict get $result one]] [dict get $result verdict]]
-            dict lappend verdicts $name [dict get $result verdict]
+            dict lappend verdicts $name [list $corner [dict get $result verdict]]
         }
     }
     lappend lines [table {Cell Corner {Stored 0} {Stored 1} Finding} $rows] ""
     set holding {}
     set other {}
     dict for {name found} $verdicts {
-        if {[lsort -unique $found] eq "holds"} {
+        set against [lmap entry $found {
+            lassign $entry corner verdict
+            expr {$verdict eq "holds" ? [continue] : "$corner ([expr {$verdict eq "fails" ? "the states that store 1 fail first" : "undecided"}])"}
+        }]
+        if {![llength $against]} {
             lappend holding $name
         } else {
-            lappend other "$name ([join [lsort -unique $found] { and }])"
+            lappend other "$name at [join $against { and }]"
         }
     }
     if {[llength $holding]} {
         lappend lines "The finding holds on SG13G2 at every corner run for [join $holding {, }]."
     }
-    if {[llength $other]} {
-        lappend lines "It does not hold at every corner for [join $other {, }]."
+    foreach entry $other {
+        lappend lines "It does not hold for $entry."
     }
     lappend lines ""
 
@@ -457,6 +488,11 @@ proc ::harc::hardening::text {data} {
         set rows {}
         foreach miss $missed {
             lassign $miss name corner figure own base
+            if {[regexp {^charge_out_of_range_(.+)$} $figure -> node]} {
+                lappend rows [list $name $corner "critical charge of $node, out of model range" "held to $own fC" \
+                    [expr {$base eq "none" ? "none" : "$base fC"}]]
+                continue
+            }
             set unit [expr {$figure eq "critical_width_ps" ? "ps" : "fC"}]
             lappend rows [list $name $corner [expr {$unit eq "ps" ? "critical width" : "critical charge"}] "$own $unit" "$base $unit"]
         }
