@@ -68,6 +68,8 @@ signoff: all
 
 # sign-off judges the fresh build first, then the unit tests read it;
 # each stage prints its wall time, and the simulating ones their runs.
+# The hardening figures are printed, and gate nothing but the misses that
+# the pending list must name.
 # The shipped-gate reference is committed in views/baseline and is not
 # rebuilt here. The block is routed with the committed Liberty, so it
 # comes before characterisation.
@@ -75,6 +77,8 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory netlist views benches && echo "stage layout: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory dims-check block && echo "stage generator and block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib verilog && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory hardening && echo "stage hardening: $$(( $$(date +%s) - start )) s"
+	tclsh scripts/hardening_report.tcl --print $(CELLS)
 	cat signoff/pending
 	@start=$$(date +%s); signoff run signoff/harc.toml && echo "stage signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); tclsh tests/all.tcl > build/unit.out 2>&1; status=$$?; \

@@ -26,7 +26,7 @@ proc ::budget_test::stages {args} {
 # descriptions. C2_X1 has four vulnerable states with one glitch input
 # each; each takes 7 widths of 4 runs and 8 at full height, 36 glitch
 # runs, and 14 charge runs on each of two nodes, 28. That is 4 x 64 = 256
-# runs a corner, 512 at two.
+# runs a corner, 512 at two, and 516 with the 4 runs of the second simulation.
 proc ::budget_test::total {config args} {
     variable root
     set parameters [dict replace $::harc::budget::hardening corners {a b}]
@@ -78,14 +78,14 @@ test budget-4 {an include adds its corners, benches and rows} -body {
 
 test budget-5 {the stage counts, the bench runs and the hardening runs add up} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages] -cap 7000
-} -result {unit 10 layout 0 extraction 3000 characterisation 387 block 0 benches 10 hardening 512 faults 0 total 3919}
+} -result {unit 10 layout 0 extraction 3000 characterisation 387 block 0 benches 10 hardening 516 faults 0 total 3923}
 
 test budget-6 {a total exactly at the cap passes} -body {
-    dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3091] -cap 7000] total
+    dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3087] -cap 7000] total
 } -result 7000
 
 test budget-7 {a total one run past the cap fails} -body {
-    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3092] -cap 7000
+    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3088] -cap 7000
 } -returnCodes error -result {budget: the CI stages plan 7001 ngspice runs, above the cap of 7000}
 
 test budget-8 {a missing stage count fails} -body {
@@ -228,11 +228,12 @@ test budget-hardening-4 {most runs of the charge search} -body {
 # and the fast corner beside typ and slow, which hardening leaves out.
 # A glitch input takes 7 x 4 + 8 = 36 runs and a state 2 x 14 = 28.
 # C2R_X1: 6 glitch inputs and 4 states, 216 + 112 = 328 runs a corner.
-# ACP2_X1: 2 and 2, 72 + 56 = 128. Both at two corners: 912.
+# ACP2_X1: 2 and 2, 72 + 56 = 128. Both at two corners: 912, and the 4
+# direct runs of the second simulation make 916.
 test budget-hardening-5 {hardening runs of a test library against the figure worked above} -body {
     ::harc::budget::hardeningRuns [::budget_test::config hardened] \
         [file join $::budget_test::root tests cases cells]
-} -result 912
+} -result 916
 
 test budget-characterisation-1 {characterisation is counted, never given} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages characterisation 1070]
@@ -279,7 +280,8 @@ test budget-hardening-10 {a hardening corner that is not configured fails} -body
 } -returnCodes error -result {budget: hardening corner 'typ_1p20V_25C' is not configured}
 
 # with one height a glitch input takes 7 x 1 + 8 = 15 runs, so C2R_X1
-# takes 90 + 112 and ACP2_X1 30 + 56 a corner, 576 at two
+# takes 90 + 112 and ACP2_X1 30 + 56 a corner, 576 at two, and 580 with
+# the second simulation
 test budget-hardening-11 {one height counts, none and a garbled count fail} -body {
     set config [::budget_test::config hardened]
     set cells [file join $::budget_test::root tests cases cells]
@@ -287,7 +289,7 @@ test budget-hardening-11 {one height counts, none and a garbled count fail} -bod
     list $one \
         [catch {::harc::budget::hardeningRuns $config $cells [dict replace $::harc::budget::hardening heights 0]} message] $message \
         [catch {::harc::budget::hardeningRuns $config $cells [dict replace $::harc::budget::hardening heights ten]} message] $message
-} -result {576 1 {budget: hardening heights '0' is not a positive whole number} 1 {budget: hardening heights 'ten' is not a positive whole number}}
+} -result {580 1 {budget: hardening heights '0' is not a positive whole number} 1 {budget: hardening heights 'ten' is not a positive whole number}}
 
 test budget-hardening-12 {a frontier or charge search that cannot run fails} -body {
     set config [::budget_test::config hardened]
@@ -305,12 +307,13 @@ budget: the charge search from 0.5 to 100 fC at a resolution of 1 cannot run
 budget: the hardening charge has no resolution}
 
 # The five release 0.1 functions: 4 + 4 + 6 + 6 + 2 = 22 glitch inputs
-# at 36 runs and 4 + 4 + 4 + 4 + 2 = 18 states at 28, 1,296 a corner
+# at 36 runs and 4 + 4 + 4 + 4 + 2 = 18 states at 28, 1,296 a corner,
+# 2,592 at two and 2,596 with the second simulation
 test budget-hardening-13 {hardening runs of the five release 0.1 functions} -body {
     set config [::budget_test::config hardened]
     dict set config tables library cells {C2_X1 C2N_X1 C2R_X1 C2S_X1 ACP2_X1}
     ::harc::budget::hardeningRuns $config [file join $::budget_test::root tests cases cells]
-} -result 2592
+} -result 2596
 
 # C2_X1 as the hardening plan lists it (010 up on A, 011 down on B, 100 up
 # on B, 101 down on A); C2S_X1 adds SET_B wherever the held value is 0
@@ -324,5 +327,12 @@ test budget-hardening-14 {glitch inputs of C2_X1 and C2S_X1} -body {
     }
     set found
 } -result {{{{{0 1} 0} A} {{{0 1} 1} B} {{{1 0} 0} B} {{{1 0} 1} A}} {{{{0 1 1} 0} {A SET_B}} {{{0 1 1} 1} B} {{{1 0 1} 0} {B SET_B}} {{{1 0 1} 1} A}}}
+
+test budget-hardening-15 {a missing or garbled count of second-simulation runs fails} -body {
+    set config [::budget_test::config hardened]
+    set cells [file join $::budget_test::root tests cases cells]
+    list [catch {::harc::budget::hardeningRuns $config $cells [dict remove $::harc::budget::hardening cross]} message] $message \
+        [catch {::harc::budget::hardeningRuns $config $cells [dict replace $::harc::budget::hardening cross 2.5]} message] $message
+} -result {1 {budget: the hardening parameters have no cross} 1 {budget: hardening cross '2.5' is not a whole number}}
 
 cleanupTests

@@ -21,12 +21,15 @@ namespace eval ::harc::budget {
     # Widths and the frontier are in ps, charges in fC. The charge search
     # doubles from start to the first upset, then bisects until the bracket
     # is within resolution (a share of its lower end) of the least upset.
+    # cross counts the direct runs of the second simulation, one step either
+    # side of one critical width and of one critical height.
     variable hardening {
         corners {typ_1p20V_25C slow_1p08V_125C}
         heights 10
         widths {2 5 10 20 50 100 200}
         frontier {from 1 to 200 step 1}
         charge {start 0.5 cap 100 resolution 0.02}
+        cross 4
     }
 }
 
@@ -346,7 +349,7 @@ proc ::harc::budget::chargeRuns {charge} {
 }
 
 proc ::harc::budget::checkHardening {config parameters} {
-    foreach key {corners heights widths frontier charge} {
+    foreach key {corners heights widths frontier charge cross} {
         if {![dict exists $parameters $key]} {
             error "budget: the hardening parameters have no $key"
         }
@@ -435,7 +438,11 @@ proc ::harc::budget::hardeningRuns {config {descriptions ""} {parameters ""}} {
             incr runs [expr {[llength [::harc::describe::glitches $cell $state]] * $glitch + 2 * $charge}]
         }
     }
-    return [expr {$runs * [llength [dict get $parameters corners]]}]
+    set cross [dict get $parameters cross]
+    if {![string is digit -strict $cross]} {
+        error "budget: hardening cross '$cross' is not a whole number"
+    }
+    return [expr {$runs * [llength [dict get $parameters corners]] + $cross}]
 }
 
 # characterisation of every library cell at the characteriser's corners
