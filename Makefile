@@ -163,7 +163,7 @@ $(BLOCK)/forks.txt: $(BLOCK_RESULTS)/6_final.v $(BLOCK_SOURCES) views/lib/typ_1p
 # hardening study: the coarse glitch grid and the charge of X and Q at
 # typ and slow in CI; the shipped-gate reference is made outside CI and
 # committed by update-baseline-hardening
-.PHONY: hardening hardening-rules glitch-cross charge hardening-report update-baseline-hardening
+.PHONY: hardening hardening-rules glitch-cross charge glitch-full glitch-frontier hardening-report update-baseline-hardening
 
 HARDENING := build/hardening
 HARDENING_CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -204,6 +204,16 @@ $(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice
 
 $(HARDENING)/baseline/glitch.txt: $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl scripts/baseline.tcl signoff/harc.limits.toml
 	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -baseline -out $@ $(CELLS)
+
+# full glitch grid and frontier, outside CI, run as shards; the merge
+# names every shard that is missing or failed
+GLITCH_CELLS ?= $(CELLS)
+GLITCH_CORNERS ?=
+
+glitch-full glitch-frontier: glitch-%: $(EXTRACTED)
+	tclsh scripts/glitch_shards.tcl $* $(foreach corner,$(GLITCH_CORNERS),-corner $(corner)) $(GLITCH_CELLS)
+	$(MAKE) --no-print-directory -k -f $(HARDENING)/$*/shards.mk || true
+	tclsh scripts/glitch_merge.tcl $*
 
 # the report is written from a clean tree, as the datasheets are
 hardening-report: $(HARDENING)/glitch.txt $(HARDENING)/charge.txt hardening-rules

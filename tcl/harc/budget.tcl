@@ -4,15 +4,18 @@ namespace eval ::harc::budget {
 
     # ngspice runs of the CI stages that are not counted from the
     # configuration; unit is the count of ngspice runs that one pass of
-    # tests/all.tcl starts, batched runs counted one by one, and faults the
-    # runs of the [[fault]] entries that run a command, in the clean copy
-    # and the planted one
+    # tests/all.tcl starts, batched runs counted one by one (45 before the
+    # hardening study, 275 of tests/glitch.test, 10 of tests/glitchfull.test
+    # and 3 of tests/charge.test), and faults the runs of the [[fault]]
+    # entries that run a command, in the clean copy and the planted one
+    # (glitch_width_doubled: the four C2_X1 studies at typ, at most 144
+    # runs, and the 2 runs of its cross-check, twice)
     variable stages {
-        unit 45
+        unit 333
         layout 0
         extraction 0
         block 0
-        faults 0
+        faults 292
     }
     variable required {unit layout extraction characterisation block benches hardening faults}
     variable counted {characterisation benches hardening}

@@ -24,6 +24,8 @@ Further targets:
 | `tclsh scripts/ring_hand.tcl VALUES.csv` | the ring's measured cycle time and energy at typ_1p20V_25C against the hand calculation from the Liberty and the extracted block |
 | `make hardening` | the hardening study of CI: the coarse glitch grid with the critical width at full height (`build/hardening/glitch.txt`), the critical charge of the storage node and its complement (`build/hardening/charge.txt`), both at typ_1p20V_25C and slow_1p08V_125C, the hardening rules on every layout (`make hardening-rules`, `build/hardening/rules.txt`) and the second simulation of one critical width and one critical height (`make glitch-cross`) |
 | `make hardening-report` | `doc/hardening.md` from the CI results and the committed shipped-gate reference, at a clean commit |
+| `make charge` | the critical charge of every node of every cell at the five corners, `build/hardening/charge_all.txt`; it runs outside CI |
+| `make glitch-full`, `make glitch-frontier` | the full glitch grid and the frontier search as shards, outside CI (see Hardening study) |
 | `make update-baseline-hardening` | the same glitch and charge benches on the shipped-gate equivalents, outside CI, copied into `views/baseline/glitch.txt` and `charge.txt` |
 | `make template` | the template part of `rules/sg13g2_template.tcl`, read again from the kit's LEF and GDS |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog into `views/`, where sign-off compares them with each new build, and the shipped-gate reference into `views/baseline/` |
@@ -37,6 +39,32 @@ The block `harc_demo` in `block/` holds a four-stage WCHB ring and a 2-input AND
 ## Generator
 
 `tclsh scripts/dims.tcl NAME TABLE dims|dimxs ?OUTPUT.v?` writes a dual-rail gate for any 2-input function as structural Verilog. The table is four bits written as a Verilog constant, with the bit for a = 1, b = 1 first, so `1000` or `4'h8` is the AND and `4'h6` the XOR. Each minterm is a C2_X1, and the terms of each output rail are merged by a kit OR gate in DIMS and a kit AND gate in DIMxS. A rail that no minterm drives is tied to its spacer level. The ports are `a_t a_f b_t b_f q_t q_f` with the rail values of the specification, section Dual-rail encoding. A bad table, style or name stops the command with a message and writes no file.
+
+## Hardening study
+
+Each cell is held in every vulnerable state of its next-state function and struck in two ways: a trapezoidal glitch on the input that could flip it, and a double-exponential current pulse on its storage node and the complement. The method, the figures and the comparison with the shipped-gate equivalents are in `doc/hardening.md`, and each datasheet carries its cell's rows and a plot of its glitch frontier. CI runs the coarse grid and the charge of the two storage nodes at typ_1p20V_25C and slow_1p08V_125C and prints the tables. A cell whose least critical width or least critical charge is below its equivalent's is a miss and stays on the pending list.
+
+The full grid (heights VDD/240 to VDD, widths 1 to 200 ps in 1 ps steps) and the frontier search (bisection to 1 ps at each of those heights) are planned as shards under `build/hardening/full` and `build/hardening/frontier`. Each shard folder holds its deck, a copy of the extracted netlist, its run list and, once run, `result.txt`, so it runs anywhere from the repository root with `PDK=ihp-sg13g2` exported and the kit at the same PDK_ROOT. A full-grid shard is one height (200 runs) and a frontier shard 30 heights, each about 40 s on one core. `GLITCH_CELLS` and `GLITCH_CORNERS` narrow a run.
+
+| Command | Runs the shards |
+|---|---|
+| `make -j8 glitch-full` | plans, runs on one machine and merges |
+| `tclsh scripts/glitch_shards.tcl full` | plans only, writing `build/hardening/full/shards.txt` |
+| `parallel --jobs 8 -a build/hardening/full/shards.txt tclsh scripts/glitch_shard.tcl` | GNU parallel on one host |
+| `parallel --sshloginfile hosts --workdir . --env PDK -a build/hardening/full/shards.txt tclsh scripts/glitch_shard.tcl` | GNU parallel across hosts with a shared file system |
+| `sbatch --array=1-N scripts/glitch_array.sh build/hardening/full/shards.txt` | a Slurm job array of the N shards |
+| `tclsh scripts/glitch_merge.tcl full` | the merge, `build/hardening/full/merged.txt` |
+
+A list longer than the cluster's largest array is submitted in parts, with the offset as the script's second argument:
+
+```sh
+n=$(wc -l < build/hardening/full/shards.txt)
+for offset in $(seq 0 1000 $((n - 1))); do
+    sbatch --array=1-$(( n - offset < 1000 ? n - offset : 1000 )) scripts/glitch_array.sh build/hardening/full/shards.txt $offset
+done
+```
+
+A shard with a current result is skipped, so a list can be submitted again after a failure; `-force` or deleting `result.txt` runs it again. The merge builds its table from the shards that have finished and exits with status 1 while any shard is missing or failed, a full-grid row is not monotone in width, or the frontier and the full grid disagree at a height where both ran. Neither GNU parallel nor Slurm is installed on the build machine, so those two commands have not been run here.
 
 ## Tools
 
