@@ -18,7 +18,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - Glitches are PWL sources with strictly increasing times. Each edge takes the smaller of 2 ps and the width, and the plateau is the width less one edge. The deck writer refuses a negative plateau, and a failed run is reported as failed.
      - Unit test that simulates the 1, 2 and 3 ps sources alone and checks the peak and the half-height width within 0.1 ps. A planted negative plateau must fail, and every full-grid row must be monotone.
-     - Hardening study, a later issue. The deck writer and its test are not built yet.
+     - Covered. ``::harc::glitch::points`` writes the corners of every glitch, and ``tests/glitch.test`` simulates the 1, 2 and 3 ps sources alone, up and down, with the peak within 1 mV and the half-height width within 0.1 ps. The planted fault glitch_fixed_edge (2 ps edges whatever the width) makes the writer refuse a 1 ps glitch. The monotone rows are checked by the full-grid merge, which exits with status 1 on a row that is not, and was run on one band of 24 rows of C2_X1 at typ.
    * - DR2
      - A keeper NMOS of W 0.15 um and L 0.5 um against two series PMOS of 1.12 um gives a ratio of 3.1 at typ, 2.0 at fs_1p08V_m40C and 1.3 for a three-high stack, below the 4x keeper rule.
      - high
@@ -30,7 +30,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - CI is capped at about 7,000 ngspice runs. The CI benches run at typ and slow only, each worker keeps one batched ngspice process (about 0.3 s a run), and the hardening report reads the sign-off figures instead of simulating them again.
      - Unit test that sums the planned runs of every CI stage and fails above the cap. Every stage logs its run count and core-seconds.
-     - Covered by ``tests/budget.test``. Every stage except the unit tests is counted from the configuration and the cell descriptions: characterisation from each cell's cases and the kit's index, the benches from the spec rows with their samples and faults, and the hardening stage from each cell's next-state function. The unit tests are a measured count. ``make test`` prints each stage's wall time, and characterisation prints its runs and core-seconds.
+     - Covered by ``tests/budget.test``. Every stage except the unit tests and the command faults is counted from the configuration and the cell descriptions: characterisation from each cell's cases and the kit's index, the benches from the spec rows with their samples and faults, and the hardening stage from each cell's next-state function. The unit tests and the command faults are measured counts. ``make test`` prints each stage's wall time, and characterisation, the glitch study and the charge study print their runs and core-seconds. The glitch and charge studies keep one ngspice session for each search and change the source between runs, so the models load once a search.
    * - DR4
      - In C2H_X1 the kit's rules and two guard rings leave 1.08 um for Wn plus Wp between the substrate tie and the well tie, while C2_X1's sizes need 1.86 um. No gate can cross a ring edge.
      - high (0.2)
@@ -42,19 +42,19 @@ The plan was reviewed before any design work in three independent reviews that h
      - medium-high
      - States are keyed by the stored C-element value and derived from each cell's next-state function. The bench checks the output before the glitch and fails the run if it is off its rail.
      - Unit test that every listed glitch flips the next state. A C2N_X1 run at full height and 200 ps must upset, and the pre-glitch check must fail on ACP2_X1 in state 011.
-     - Hardening study, a later issue. The run budget derives the vulnerable states and glitch inputs from the next-state function, and ``tests/budget.test`` checks them for the five release 0.1 functions. The glitch bench, the C2N_X1 run and the pre-glitch check are not built yet.
+     - Covered. The vulnerable states, their names and their glitch inputs come from ``::harc::describe::vulnerable``, ``label`` and ``glitches``. ``tests/glitch.test`` checks that every listed glitch flips the next state of every cell, that all four C2N_X1 states upset at full height and 200 ps at typ, and that ACP2_X1 held in state 011 fails the pre-glitch check.
    * - DR6
      - Charge pushed at a stack node toward the other rail, against its diffusion, needs about 600 fC at p1 in state 010 and drives the node to -43 V before the cell upsets. Four of eight stack-node cases can never upset, so the bisection has no bracket.
      - medium
      - The sign follows the collecting diffusion, and a node already at the rail its diffusion pushes toward is reported not sensitive. The bisection stops at 100 fC with a "no upset up to the cap" result, and a run fails if any node leaves -0.3 V to VDD + 0.3 V.
      - State 010 at p1 must report not sensitive. X in state 100 must report a charge that direct runs at 0.95 and 1.05 times bracket.
-     - Hardening study, a later issue, with the search of WR4. The charge bench is not built yet.
+     - Covered. ``tests/charge.test`` reports n1 of C2_X1 in state 010 at typ as not sensitive, and direct runs at 0.95 and 1.05 times the reported charge of X in state 100 hold and upset. A run that leaves the range before the output crosses gives no figure. It caps the search from above, and a search that closes on such runs reports the node as out of range with the charge that held. X of C2N_X1 ends so in every state at typ and slow and is on the pending list.
    * - DR7
      - Fixed heights of 60 mV to 1.2 V exceed VDD at the 1.08 V corners (critical width 18 % low at slow) and stop at 91 % of VDD at fast (critical width 22 % high, on the unsafe side).
      - medium
      - Heights are fractions of the corner's VDD and end exactly at VDD. They are reported in volts and in percent.
      - The deck writer refuses a height above VDD. At each corner one direct full-rail run must match the top row of the grid.
-     - Hardening study, a later issue. The deck writer is not built yet.
+     - Covered. Heights are steps of the corner's VDD with the top step exactly VDD, the writer refuses a height above VDD, and ``tests/glitch.test`` compares a direct full-rail run at 100 ps with the study's record at each of the five corners.
    * - DR8
      - keeper_cut is caught only in state 101 at slow, at 8.9 us of a 10 us hold. With 1 fF more on X the output crosses at 10.04 us and the fault escapes.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - medium
      - CI bisects to 1 ps in the full-height row of each state. The cross-check source is written by separate code, and its width is measured from the simulated input.
      - A deliberate-test-bug patch that doubles the applied width must fail the cross-check.
-     - Hardening study, a later issue. The cross-check and the patch are not built yet.
+     - Covered. CI bisects the full-height row of every state to 1 ps. ``make glitch-cross`` runs C2_X1 in state 100 at typ one picosecond either side of the reported critical width, and one height step either side of the reported critical height at 200 ps, from its own source writer, and measures the applied width and peak from the simulated input. The planted fault glitch_width_doubled fails it.
    * - DR10
      - Metal1 pins centred on the 0.48 um platform track in cell coordinates are off track in seven rows of eight, because 3.78 um is 7.875 such pitches.
      - low
@@ -102,7 +102,7 @@ Three further cases were reported against the plan and worked through in the sam
      - high
      - The rule measures the shortest Activ distance between any drain region of the storage node and any drain region of its complement, whatever their diffusion types. The 1.0 um limit is kept.
      - Checker unit tests with an opposite-type test layout, one step inside and one step outside the limit.
-     - Rule changed in the specification and in the rules file. The checker is not built yet and is on the pending list.
+     - Covered. ``make hardening-rules`` measures every drain pair of the storage node and its complement, n+ and p+ alike. ``tests/hardening_rules.test`` draws test layouts with same-type pairs one grid step inside and outside the limit and an opposite-type pair inside it, which fails. Every release 0.1 cell meets the rule (least 1.170 um, C2R_X1).
    * - SR2
      - Nothing showed that the demonstration block works. A four-stage ring reset with data in stages 1 and 3 and spacers in 2 and 4 deadlocks, because every stage waits for a neighbour that cannot move. A generator that writes the wrong function also passes DRC, LVS and retention, since none of them simulates the block.
      - high
@@ -136,7 +136,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - high
      - The cap stands. The coarse grid finds the frontier by bisection over the ten heights at each width (at most four runs a width). The shipped-gate equivalents are characterised and hardened outside CI, into generated and committed references. The characterisation count is computed from the cells and their arcs.
      - ``tests/budget.test`` with the new counts, and a test that bisection and the whole coarse grid give the same frontier on one cell and state.
-     - Covered for the run budget. ``tests/budget.test`` counts characterisation from the cells' cases and the kit's index (3,279 runs for the five cells), the benches from the spec rows (222) and the hardening stage by the bisection method from the next-state functions (2,592), and adds the measured 45 runs of the unit tests: 6,138 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. The comparison of bisection with the whole coarse grid belongs to the hardening study, a later issue.
+     - Covered for the run budget. ``tests/budget.test`` counts characterisation from the cells' cases and the kit's index (3,279 runs for the five cells), the benches from the spec rows (230) and the hardening stage by the bisection method from the next-state functions (2,596 with the 4 direct runs of the second simulation), and adds the measured 333 runs of the unit tests and 292 of the command faults: 6,730 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. ``tests/glitch.test`` shows that bisection and the whole coarse grid give the same frontier and critical width for C2_X1 in state 100 at typ. The shipped-gate glitch and charge figures are made by ``make update-baseline-hardening`` and committed in ``views/baseline/``.
    * - WR2
      - The locked row keeper_ratio_mismatch sets ``samples = 30``, which the run counter refused, so ``make test`` failed as soon as the lock was synced.
      - medium
@@ -154,7 +154,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - high
      - The search starts at 0.5 fC and doubles to the first upset, then bisects. The range rule applies until the output crosses VDD/2.
      - The 0.95 and 1.05 times cross-check on X in state 100.
-     - Hardening study, a later issue. The run budget counts the search at 14 runs a node at most, with the bisection stopped within 2 % of the bracket's lower end.
+     - Covered. The search starts at 0.5 fC, doubles and bisects to within 2 % of the bracket's lower end, at most 14 runs a node as the run budget counts. ``tests/charge.test`` holds the 0.95 and 1.05 times cross-check on X of C2_X1 in state 100 at typ.
    * - WR5
      - acp2_inputs_swapped written as a swap of A and B throughout the description also changes the next-state line, so Liberty, Verilog and layout agree and the logic check passes. A build that characterises again stops with an error, which counts as no catch.
      - medium

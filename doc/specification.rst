@@ -283,7 +283,31 @@ After reset is released, the routed ring must complete at least four cycles, so 
 
 The generator is checked apart from the block. All 16 functions of two inputs are generated and simulated in both styles, and each must give the correct data and a spacer for all four input pairs.
 
+Hardening study
+---------------
+
+Every cell is held in each vulnerable state of its next-state function, a state in which neither stack drives and the keeper alone holds the stored value. States are named by the inputs and the stored C-element value (100 is A = 1, B = 0, 0 stored), and for C2N_X1 the stored value is the complement of QN. The output carries four sg13g2_inv_1. A run upsets the cell when the output is past VDD/2 and still there 3 ns after the disturbance ends, and the output must be within 10 % of its rail before it, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - critical width
+     - least upsetting width at half height of a glitch at full height (VDD) on an input whose flip would change the stored value, to 1 ps between 1 and 200 ps; each edge takes the smaller of 2 ps and the width
+   * - critical height
+     - least upsetting height of the coarse grid (steps of VDD/10, widths 2, 5, 10, 20, 50, 100 and 200 ps)
+   * - width ratio
+     - critical width of the worse down glitch over that of the worse up glitch
+   * - critical charge
+     - least charge of a double-exponential current pulse (5 ps rise and 50 ps fall time constants) on a node that upsets the cell, from 0.5 fC doubling to the first upset and then bisected to 2 % of the bracket, up to 100 fC
+
+A pulse is signed by the diffusion that collects it. A strike on n+ pulls its node down and one on p+ pulls it up, and the storage node and its complement are pushed away from their present value. A node that already sits at the rail its diffusion pushes toward is not sensitive. The device models hold from -0.3 V to VDD + 0.3 V, so a run in which a node leaves that range before the output crosses VDD/2 gives no figure. Such a run bounds the search from above, and a node whose search ends on one is reported as out of range, with the greatest charge that held.
+
+The figures are printed by CI at typ_1p20V_25C and slow_1p08V_125C and gate nothing. A cell whose least critical width at full height, or least critical charge of its storage node and complement, is below that of its shipped-gate equivalent at the same corner is a miss, as is a storage node out of range, and each miss stays in ``signoff/pending`` with both figures.
+
 Status
 ------
 
-The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The generator passes its gate-level check for all 16 functions in both styles, and the planted generator faults dims_minterm_and and dims_minterm_b_only are caught. The demonstration block is placed and routed with all five cells, passes sign-off's routed check, and its ring and AND rows hold on the extracted block at typ_1p20V_25C and slow_1p08V_125C. The planted block faults ring_two_tokens and dimxs_rails_swapped are caught. The hardening checker, the glitch and charge benches and the hardening report are not built yet. Each is listed in ``signoff/pending`` with its reason.
+The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The generator passes its gate-level check for all 16 functions in both styles, and the planted generator faults dims_minterm_and and dims_minterm_b_only are caught. The demonstration block is placed and routed with all five cells, passes sign-off's routed check, and its ring and AND rows hold on the extracted block at typ_1p20V_25C and slow_1p08V_125C. The planted block faults ring_two_tokens and dimxs_rails_swapped are caught. Every cell meets the storage-node spacing rule. The glitch and charge benches run in CI on every cell, and the full grid and frontier run through make targets. The planted faults glitch_width_doubled and glitch_fixed_edge are caught. C2_X1, C2R_X1, C2S_X1 and ACP2_X1 have a smaller least critical width and a smaller least critical charge than their shipped-gate equivalents at typ_1p20V_25C and slow_1p08V_125C. C2N_X1 meets its equivalent in both, but its X leaves the models' range before QN upsets, so X has no critical charge. Each of these misses is listed in ``signoff/pending``.
