@@ -617,7 +617,7 @@ proc ::harc::hardening::section {data name plotFile} {
         }
     }
     lappend lines {*}[split [table $header $rows] \n] "" \
-        "![Glitch frontier of $name]($plotFile)" ""
+        "!\[Glitch frontier of $name\]($plotFile)" ""
     return $lines
 }
 
