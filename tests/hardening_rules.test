@@ -13,7 +13,7 @@ source [file join $::hardening_test::root tcl harc util.tcl]
 source [file join $::hardening_test::root tcl harc checker.tcl]
 ::harc::load_rules
 
-# geometry built by hand, in nm
+# geometry written out in the tests, in nm
 
 proc ::hardening_test::layers {args} {
     set rects {}
@@ -417,7 +417,7 @@ test hardening-6.15 {a garbled layout fails} -setup {
     ::hardening_test::spacing_of [::hardening_test::check HBADMAG_X1] HBADMAG_X1
 } -match glob -result {1 - fail {cannot be measured: harc: */HBADMAG_X1.mag line *: coordinate 'x*' is not a whole number}}
 
-# Release cells, from build/mag. C2_X1 by hand from its description's
+# Release cells, from build/mag. The hand calculation of C2_X1 follows its description's
 # columns and the layout plan (contact to gate 0.19 um, 0.22 um on devices
 # narrower than 0.30 um):
 #   X contact of mpb and mnb at x = 1.495; the keeper column shares it, and
