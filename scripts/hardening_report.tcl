@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util describe budget datasheet hardening} {
+foreach part {util describe budget characterise datasheet hardening} {
     source [file join $root tcl harc $part.tcl]
 }
 
@@ -34,7 +34,7 @@ if {[catch {
     if {$print} {
         puts $text
     } else {
-        ::harc::hardening::write [file join $root doc hardening.md] $text
+        ::harc::characterise::write [file join $root doc hardening.md] $text
         puts "wrote doc/hardening.md$at"
     }
 } message]} {

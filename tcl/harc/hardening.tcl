@@ -12,6 +12,13 @@ namespace eval ::harc::hardening {
     variable widest 200
 }
 
+foreach {part command} {util ::harc::snap describe ::harc::describe::load budget ::harc::budget::readConfig
+        datasheet ::harc::datasheet::table} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [info script]] $part.tcl]
+    }
+}
+
 # result files
 
 # Records of one kind from a generated result file: comment lines are
@@ -277,13 +284,6 @@ proc ::harc::hardening::fc {entry} {
     }
 }
 
-proc ::harc::hardening::table {header rows} {
-    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-    }
-    return [join $lines \n]
-}
 
 # Misses against the shipped-gate equivalents: a cell whose least
 # critical width at full height, or least critical charge over its two
@@ -407,7 +407,7 @@ proc ::harc::hardening::text {data} {
                 "[ps [dict get $baseUp width]] / [ps [dict get $baseDown width]]"]
         }
     }
-    lappend lines [table {Cell Corner {Width up} {Height up} {Width down} {Height down} {Down/up} {Shipped gates, width up / down}} $rows] ""
+    lappend lines {*}[::harc::datasheet::table {Cell Corner {Width up} {Height up} {Width down} {Height down} {Down/up} {Shipped gates, width up / down}} $rows] ""
     lappend lines "Figures from [dict get $sources glitch], and for the shipped gates from [dict get $sources base_glitch]." ""
 
     # finding
@@ -426,7 +426,7 @@ proc ::harc::hardening::text {data} {
             dict lappend verdicts $name [list $corner [dict get $result verdict]]
         }
     }
-    lappend lines [table {Cell Corner {Stored 0} {Stored 1} Finding} $rows] ""
+    lappend lines {*}[::harc::datasheet::table {Cell Corner {Stored 0} {Stored 1} Finding} $rows] ""
     set holding {}
     set other {}
     dict for {name found} $verdicts {
@@ -468,14 +468,14 @@ proc ::harc::hardening::text {data} {
             lappend rows $row
         }
     }
-    lappend lines [table {Cell Corner {Storage node} Complement {Shipped gates, storage} {Shipped gates, complement}} $rows] ""
+    lappend lines {*}[::harc::datasheet::table {Cell Corner {Storage node} Complement {Shipped gates, storage} {Shipped gates, complement}} $rows] ""
     lappend lines "The storage node and its complement are X and Q, and for C2N_X1 QN and X.\
         Figures from [dict get $sources charge], and for the shipped gates from [dict get $sources base_charge]." ""
 
     # spacing
     lappend lines "## Storage-node spacing" "" \
         "The hardening rules of the rules file are measured on each layout by [dict get $sources rules]." ""
-    lappend lines [table {Cell Rule Measured Limit Verdict} $rules] ""
+    lappend lines {*}[::harc::datasheet::table {Cell Rule Measured Limit Verdict} $rules] ""
 
     # misses
     set missed [misses $studies $base_studies $charges $base_charges \
@@ -496,7 +496,7 @@ proc ::harc::hardening::text {data} {
             set unit [expr {$figure eq "critical_width_ps" ? "ps" : "fC"}]
             lappend rows [list $name $corner [expr {$unit eq "ps" ? "critical width" : "critical charge"}] "$own $unit" "$base $unit"]
         }
-        lappend lines [table {Cell Corner Figure Cell {Shipped gates}} $rows]
+        lappend lines {*}[::harc::datasheet::table {Cell Corner Figure Cell {Shipped gates}} $rows]
     }
     lappend lines ""
     return [join $lines \n]
@@ -616,7 +616,7 @@ proc ::harc::hardening::section {data name plotFile} {
             incr index
         }
     }
-    lappend lines {*}[split [table $header $rows] \n] "" \
+    lappend lines {*}[::harc::datasheet::table $header $rows] "" \
         "!\[Glitch frontier of $name\]($plotFile)" ""
     return $lines
 }
@@ -655,12 +655,6 @@ proc ::harc::hardening::load {root names at} {
             rules "scripts/check_hardening.tcl (make hardening-rules)$at"]]
 }
 
-proc ::harc::hardening::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Rows {cell rule measured limit verdict} of the rules report for the
 # named cells; every cell must have its rows, and every verdict must be
