@@ -29,7 +29,7 @@ proc ::block_test::orders {} {
 }
 
 proc ::block_test::extract {name ports} {
-    return [::harc::block::netlist [text $name] top $ports [orders]]
+    return [::harc::block::netlist [text $name] top $ports [orders] $name]
 }
 
 # the figures rounded, so that sums compare as written
@@ -134,15 +134,15 @@ test block-error-5 {an instance with the wrong node count} -body {
 
 test block-error-6 {a continuation line first} -body {
     ::block_test::extract continuation_first.spice {a y VDD VSS}
-} -returnCodes error -result {continuation line with nothing before it: + a y VDD VSS}
+} -returnCodes error -result {spice: continuation_first.spice line 2: a continuation with nothing before it}
 
 test block-error-7 {a subcircuit without .ends at the end of the file} -body {
     ::block_test::extract no_ends.spice {a y VDD VSS}
-} -returnCodes error -result {subcircuit top has no .ends}
+} -returnCodes error -result {spice: no_ends.spice line 5: subcircuit top has no .ends}
 
 test block-error-8 {a subcircuit without .ends before the next one} -body {
     ::block_test::extract no_ends_next.spice {a y VDD VSS}
-} -returnCodes error -result {subcircuit sg13g2_inv_1 has no .ends}
+} -returnCodes error -result {spice: no_ends_next.spice line 4: .subckt top before the .ends of sg13g2_inv_1}
 
 test block-error-9 {an unreadable capacitor value} -body {
     ::block_test::extract bad_value.spice {a y VDD VSS}
@@ -158,11 +158,11 @@ test block-error-11 {a device line in the top subcircuit} -body {
 
 test block-error-12 {a device line outside every subcircuit} -body {
     ::block_test::extract device_outside.spice {a y VDD VSS}
-} -returnCodes error -result {card outside a subcircuit: X9 y a VSS VSS sg13_lv_nmos w=0.74u l=0.13u}
+} -returnCodes error -result {spice: device_outside.spice line 6: a card outside every subcircuit: X9 y a VSS VSS sg13_lv_nmos w=0.74u l=0.13u}
 
 test block-error-13 {a cell defined twice} -body {
     ::block_test::extract twice.spice {a y VDD VSS}
-} -returnCodes error -result {subcircuit sg13g2_inv_1 is defined twice}
+} -returnCodes error -result {spice: twice.spice line 7: subcircuit sg13g2_inv_1 is defined twice, first on line 3}
 
 test block-error-14 {a call of a cell the extraction does not define} -body {
     ::block_test::extract missing_cell.spice {a y VDD VSS}
@@ -170,7 +170,7 @@ test block-error-14 {a call of a cell the extraction does not define} -body {
 
 test block-error-15 {a missing reference netlist} -body {
     ::harc::block::port_orders [list [file join $::block_test::work no_such.spice]]
-} -returnCodes error -match glob -result {couldn't open "*no_such.spice": no such file or directory}
+} -returnCodes error -match glob -result {spice: *no_such.spice cannot be read}
 
 # ports of the block
 

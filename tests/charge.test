@@ -252,7 +252,7 @@ test charge-range-10 {a missing measure fails} -body {
 
 test charge-netlist-1 {a missing netlist fails} -body {
     ::harc::charge::diffusion [::charge_test::case missing.spice] STACK
-} -returnCodes error -match glob -result {charge: netlist */missing.spice cannot be read}
+} -returnCodes error -match glob -result {spice: */missing.spice cannot be read}
 
 test charge-netlist-2 {a line the reader does not know fails with its number} -body {
     ::harc::charge::diffusion [::charge_test::case inductor.spice] STACK
@@ -268,7 +268,7 @@ test charge-netlist-4 {a device without four terminals fails} -body {
 
 test charge-netlist-5 {a subcircuit without .ends fails} -body {
     ::harc::charge::diffusion [::charge_test::case unclosed.spice] STACK
-} -returnCodes error -match glob -result {*ends inside subcircuit stack}
+} -returnCodes error -match glob -result {spice: *unclosed.spice line 2: subcircuit STACK has no .ends}
 
 test charge-netlist-6 {a netlist without the cell fails} -body {
     ::harc::charge::diffusion [::charge_test::case stack.spice] C2_X1

@@ -71,7 +71,7 @@ test drift-netlist-1 {devices and capacitors are read, continuation lines joined
 
 test drift-netlist-2 {a missing netlist fails} -body {
     ::harc::drift::readNetlist [file join $::drift_test::cases no_such.spice] C2_X1
-} -returnCodes error -match glob -result {drift: cannot read the extracted netlist *no_such.spice}
+} -returnCodes error -match glob -result {spice: *no_such.spice cannot be read}
 
 test drift-netlist-3 {a garbled capacitor line fails} -body {
     ::harc::drift::readNetlist [file join $::drift_test::cases garbled.spice] C2_X1
@@ -83,11 +83,11 @@ test drift-netlist-4 {an element other than a device or capacitor fails} -body {
 
 test drift-netlist-5 {a subcircuit without .ends fails} -body {
     ::harc::drift::readNetlist [file join $::drift_test::cases no_ends.spice] C2_X1
-} -returnCodes error -match glob -result {drift: .subckt C2_X1 in *no_ends.spice has no .ends}
+} -returnCodes error -match glob -result {spice: *no_ends.spice line 2: subcircuit C2_X1 has no .ends}
 
 test drift-netlist-6 {another cell's name fails} -body {
     ::harc::drift::readNetlist [file join $::drift_test::cases cut.spice] C2N_X1
-} -returnCodes error -match glob -result {drift: *cut.spice has no .subckt C2N_X1}
+} -returnCodes error -match glob -result {spice: *cut.spice has no .subckt C2N_X1}
 
 # node group and wiring
 

@@ -270,7 +270,7 @@ test glitch-study-1 {an unknown option, a missing run folder and a missing glitc
         catch {::harc::glitch::study $path $netlist typ_1p20V_25C {*}$call} message
         set message
     }
-} -result {{glitch: unknown option -depth} {glitch: a study needs its run folder} {glitch: C2_X1 has no glitch 4}}
+} -result {{glitch study has no option '-depth', expected -dir, -limits, -grid, -cell} {glitch: a study needs its run folder} {glitch: C2_X1 has no glitch 4}}
 
 test glitch-study-2 {an unknown corner is refused} -body {
     ::harc::glitch::corner nokit_1p20V_25C

@@ -173,6 +173,13 @@ test glitchfull-plan-6 {written shards stand alone, planning again keeps them, a
 2 197
 }}
 
+test glitchfull-plan-7 {planning refuses an option that neither it nor the grid takes, or a missing value} -body {
+    lmap arguments {{-height 1} {-out}} {
+        catch {::harc::glitchfull::plan full C2_X1 typ_1p20V_25C {*}$arguments} message
+        set message
+    }
+} -result {{glitchfull plan has no option '-height', expected -steps, -heights, -rows, -widths, -out, -limits, -descriptions, -extracted, -generator} {glitchfull plan expects option value pairs, got '-out'}}
+
 # shards run in ngspice: 6 runs of a full grid, 4 of a frontier
 
 test glitchfull-run-1 {a reduced full-grid shard upsets at full height from 100 ps, not at 1 ps} -body {

@@ -383,6 +383,79 @@ test spice-batch-7 {a parameter the deck does not define fails its run} -body {
     lmap result $results {lindex $result 0}
 } -result {ok failed}
 
+# subcircuits
+
+test spice-subckt-1 {two subcircuits keyed in lower case, a continuation joined to its card} -body {
+    set circuits [harc::spice::subcircuits [spiceDeck two_cells.spice]]
+    set nand [dict get $circuits nand2]
+    list [dict keys $circuits] [dict get $circuits inv_x1 name] [dict get $circuits inv_x1 ports] \
+        [dict get $circuits inv_x1 line] [llength [dict get $circuits inv_x1 cards]] \
+        [dict get $nand name] [dict get $nand line] [llength [dict get $nand cards]] [lrange [dict get $nand cards] 0 1]
+} -result {{inv_x1 nand2} INV_X1 {A Y VDD VSS} 5 2 nand2 10 5 {{12 {Xp0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u}} {14 {Xp1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u}}}}
+
+test spice-subckt-2 {one subcircuit is found without case, and a missing one fails} -body {
+    set path [spiceDeck two_cells.spice]
+    list [dict get [harc::spice::subcircuit $path NAND2] ports] \
+        [catch {harc::spice::subcircuit $path nor2} message] [string map [list $path PATH] $message]
+} -result {{A B Y VDD VSS} 1 {spice: PATH has no .subckt nor2}}
+
+test spice-subckt-3 {text is read as a file is, under the name given} -body {
+    set circuits [harc::spice::subcircuits -text ".subckt half a y\nR1 a y 1k\n.ends\n"]
+    list [dict get $circuits half cards] [catch {harc::spice::subcircuits -text "R1 a y 1k" "the deck"} message] $message
+} -result {{{2 {R1 a y 1k}}} 1 {spice: the deck line 1: a card outside every subcircuit: R1 a y 1k}}
+
+test spice-subckt-4 {a device outside every subcircuit fails, a control card there does not} -body {
+    harc::spice::subcircuits [spiceDeck outside.spice]
+} -returnCodes error -result "spice: [spiceDeck outside.spice] line 6: a card outside every subcircuit:\
+    X9 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u"
+
+test spice-subckt-5 {a .subckt without a name fails} -body {
+    harc::spice::subcircuits [spiceDeck no_name.spice]
+} -returnCodes error -result "spice: [spiceDeck no_name.spice] line 2: .subckt without a name"
+
+test spice-subckt-6 {a .subckt inside another fails} -body {
+    harc::spice::subcircuits [spiceDeck nested.spice]
+} -returnCodes error -result "spice: [spiceDeck nested.spice] line 4: .subckt INV_X1 before the .ends of nand2"
+
+test spice-subckt-7 {an .ends without a .subckt fails} -body {
+    harc::spice::subcircuits [spiceDeck stray_ends.spice]
+} -returnCodes error -result "spice: [spiceDeck stray_ends.spice] line 5: .ends without .subckt"
+
+test spice-subckt-8 {a subcircuit defined twice, in either case, fails} -body {
+    harc::spice::subcircuits [spiceDeck twice.spice]
+} -returnCodes error -result "spice: [spiceDeck twice.spice] line 5: subcircuit INV_X1 is defined twice, first on line 2"
+
+test spice-subckt-9 {a file that ends inside a subcircuit fails} -body {
+    harc::spice::subcircuits [spiceDeck unclosed.spice]
+} -returnCodes error -result "spice: [spiceDeck unclosed.spice] line 2: subcircuit INV_X1 has no .ends"
+
+test spice-subckt-10 {a continuation with nothing before it fails} -body {
+    harc::spice::subcircuits [spiceDeck continuation_first.spice]
+} -returnCodes error -result "spice: [spiceDeck continuation_first.spice] line 3: a continuation with nothing before it"
+
+test spice-subckt-11 {a missing file fails} -body {
+    harc::spice::subcircuits [spiceDeck no_such.spice]
+} -returnCodes error -result "spice: [spiceDeck no_such.spice] cannot be read"
+
+# options
+
+test spice-options-1 {a default is kept and a value set} -body {
+    harc::spice::readOptions "glitch study" {-grid 1} {-dir "" -limits "" -grid 0 -cell ""}
+} -result {-dir {} -limits {} -grid 1 -cell {}}
+
+test spice-options-2 {a limit that is no positive count fails} -body {
+    list [harc::spice::readOptions "spice ask" {-limit 5} {-limit "" -require {}}] \
+        [catch {harc::spice::readOptions "spice ask" {-limit 0} {-limit "" -require {}}} message] $message
+} -result {{-limit 5 -require {}} 1 {spice: -limit must be a positive count of points, got '0'}}
+
+test spice-options-3 {an unknown option names the command and the options it takes} -body {
+    harc::spice::readOptions "glitch study" {-depth 1} {-dir "" -grid 0}
+} -returnCodes error -result {glitch study has no option '-depth', expected -dir, -grid}
+
+test spice-options-4 {an odd count fails} -body {
+    harc::spice::readOptions "glitch study" {-grid 1 -dir} {-dir "" -grid 0}
+} -returnCodes error -result {glitch study expects option value pairs, got '-grid 1 -dir'}
+
 puts "spice run times in ms: $spiceTimings"
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $spiceWork

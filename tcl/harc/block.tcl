@@ -1,49 +1,23 @@
 namespace eval ::harc::block {}
 
-# SPICE cards with continuation lines joined and comments dropped
-proc ::harc::block::cards {text} {
-    set cards {}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $cards]} {error "continuation line with nothing before it: $line"}
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-            continue
-        }
-        lappend cards $line
-    }
-    return $cards
+if {[info commands ::harc::spice::subcircuits] eq ""} {
+    source [file join [file dirname [info script]] spice.tcl]
 }
 
-# Subcircuit name -> {ports PORTS devices COUNT cards CARDS}. Every card
-# but a capacitor counts as a device, so that a cell holding only a diode
-# is not taken for fill.
-proc ::harc::block::subcircuits {text} {
+# Subcircuit name as written -> {ports PORTS devices COUNT cards CARDS},
+# each card a list of words. Every card but a capacitor counts as a
+# device, so that a cell holding only a diode is not taken for fill.
+proc ::harc::block::subcircuits {text {what text}} {
     set found {}
-    set current ""
-    foreach card [cards $text] {
-        set words [regexp -all -inline {\S+} $card]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            if {$current ne ""} {error "subcircuit $current has no .ends"}
-            set current [lindex $words 1]
-            if {$current eq ""} {error "a .subckt card with no name"}
-            if {[dict exists $found $current]} {error "subcircuit $current is defined twice"}
-            dict set found $current [dict create ports [lrange $words 2 end] devices 0 cards {}]
-        } elseif {$keyword eq ".ends"} {
-            if {$current eq ""} {error "an .ends card outside a subcircuit"}
-            set current ""
-        } elseif {$current ne ""} {
-            dict with found $current {
-                lappend cards $words
-                if {[string index $keyword 0] ne "c"} {incr devices}
-            }
-        } elseif {$keyword ne ".end"} {
-            error "card outside a subcircuit: $card"
+    dict for {key circuit} [::harc::spice::subcircuits -text $text $what] {
+        set cards [lmap card [dict get $circuit cards] {lindex $card 1}]
+        set devices 0
+        foreach words $cards {
+            if {![string match -nocase c* [lindex $words 0]]} {incr devices}
         }
+        dict set found [dict get $circuit name] [dict create ports [dict get $circuit ports] \
+            devices $devices cards $cards]
     }
-    if {$current ne ""} {error "subcircuit $current has no .ends"}
     return $found
 }
 
@@ -51,11 +25,8 @@ proc ::harc::block::subcircuits {text} {
 proc ::harc::block::port_orders {paths} {
     set orders {}
     foreach path $paths {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        dict for {name body} [subcircuits $text] {
-            dict set orders $name [dict get $body ports]
+        dict for {key circuit} [::harc::spice::subcircuits $path] {
+            dict set orders [dict get $circuit name] [dict get $circuit ports]
         }
     }
     return $orders
@@ -75,8 +46,8 @@ proc ::harc::block::value {text} {
 # gives a cell extra ports where block wiring couples to nodes inside
 # it; those nodes do not exist outside the cell, so their ends of the
 # coupling capacitors go to ground. Cells with no devices are fill.
-proc ::harc::block::netlist {text top ports orders} {
-    set circuits [subcircuits $text]
+proc ::harc::block::netlist {text top ports orders {what text}} {
+    set circuits [subcircuits $text $what]
     if {![dict exists $circuits $top]} {error "no subcircuit $top in the extraction"}
     set block [dict get $circuits $top]
     if {[lsort [dict get $block ports]] ne [lsort $ports]} {

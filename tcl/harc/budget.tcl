@@ -4,14 +4,14 @@ namespace eval ::harc::budget {
 
     # ngspice runs of the CI stages that are not counted from the
     # configuration; unit is the count of ngspice runs that one pass of
-    # tests/all.tcl starts, batched runs counted one by one (45 before the
+    # tests/all.tcl starts, batched runs counted one by one (49 before the
     # hardening study, 275 of tests/glitch.test, 10 of tests/glitchfull.test
     # and 3 of tests/charge.test), and faults the runs of the [[fault]]
     # entries that run a command, in the clean copy and the planted one
     # (glitch_width_doubled: the four C2_X1 studies at typ, at most 144
     # runs, and the 2 runs of its cross-check, twice)
     variable stages {
-        unit 333
+        unit 337
         layout 0
         extraction 0
         block 0
@@ -475,17 +475,9 @@ proc ::harc::budget::characterisationRuns {config {descriptions ""}} {
 proc ::harc::budget::total {config args} {
     variable required
     variable counted
-    set options [dict create -stages $::harc::budget::stages -cap $::harc::budget::cap \
+    set defaults [dict create -stages $::harc::budget::stages -cap $::harc::budget::cap \
         -descriptions "" -hardening ""]
-    if {[llength $args] % 2} {
-        error "budget: options '$args' do not come in pairs"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "budget: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::harc::spice::readOptions "budget total" $args $defaults]
     set stages [dict get $options -stages]
     set cap [dict get $options -cap]
     if {[catch {dict size $stages}]} {

@@ -42,86 +42,42 @@ foreach {part command} {glitch ::harc::glitch::setup} {
 
 # netlists
 
+# Subcircuits with their ports and elements in lower case, each element
+# as {instance nets model}; a capacitor or resistor has no model.
 proc ::harc::charge::readNetlist {path} {
-    if {[catch {open $path} channel]} {
-        error "charge: netlist $path cannot be read"
-    }
-    set text [read $channel]
-    close $channel
-
-    set lines {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim $line]
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "charge: $path line $lineNumber continues no line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $lineNumber $line]
-    }
-
     set found [dict create]
-    set current ""
-    foreach item $lines {
-        lassign $item lineNumber line
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        switch -glob -- $first {
-            .subckt {
-                if {$current ne "" || [llength $words] < 2} {
-                    error "charge: $path line $lineNumber: a .subckt line out of place"
+    dict for {key circuit} [::harc::spice::subcircuits $path] {
+        set elements {}
+        foreach card [dict get $circuit cards] {
+            lassign $card lineNumber words
+            set first [string tolower [lindex $words 0]]
+            set positional {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
                 }
-                set current [string tolower [lindex $words 1]]
-                dict set found $current [dict create ports [lmap word [lrange $words 2 end] {string tolower $word}] \
-                    elements {}]
+                lappend positional [string tolower $word]
             }
-            .ends {
-                if {$current eq ""} {
-                    error "charge: $path line $lineNumber: .ends without .subckt"
-                }
-                set current ""
-            }
-            .include - .lib - .end {}
-            x* - c* - r* {
-                if {$current eq ""} {
-                    error "charge: $path line $lineNumber: an element outside a subcircuit: $line"
-                }
-                set positional {}
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0} {
-                        break
-                    }
-                    lappend positional [string tolower $word]
-                }
-                if {[string match x* $first]} {
+            switch -glob -- $first {
+                x* {
                     if {[llength $positional] < 2} {
-                        error "charge: $path line $lineNumber does not parse: $line"
+                        error "charge: $path line $lineNumber does not parse: [join $words]"
                     }
-                    set element [list $first [lrange $positional 0 end-1] [lindex $positional end]]
-                } else {
+                    lappend elements [list $first [lrange $positional 0 end-1] [lindex $positional end]]
+                }
+                c* - r* {
                     if {[llength $positional] < 3} {
-                        error "charge: $path line $lineNumber does not parse: $line"
+                        error "charge: $path line $lineNumber does not parse: [join $words]"
                     }
-                    set element [list $first [lrange $positional 0 1] ""]
+                    lappend elements [list $first [lrange $positional 0 1] ""]
                 }
-                dict with found $current {
-                    lappend elements $element
+                default {
+                    error "charge: $path line $lineNumber does not parse: [join $words]"
                 }
-            }
-            default {
-                error "charge: $path line $lineNumber does not parse: $line"
             }
         }
-    }
-    if {$current ne ""} {
-        error "charge: $path ends inside subcircuit $current"
+        dict set found $key [dict create ports [lmap port [dict get $circuit ports] {string tolower $port}] \
+            elements $elements]
     }
     return $found
 }
@@ -530,13 +486,8 @@ proc ::harc::charge::level {cell state node} {
 # a failed search returns verdict failed and its message
 proc ::harc::charge::study {cell netlist corner state node args} {
     variable runs
-    set options [dict create -dir "" -limits "" -parameters "" -library ""]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "charge: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::harc::spice::readOptions "charge study" $args \
+        [dict create -dir "" -limits "" -parameters "" -library ""]]
     set dir [dict get $options -dir]
     if {$dir eq ""} {
         error "charge: a study needs its run folder"

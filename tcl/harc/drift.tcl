@@ -16,48 +16,13 @@ namespace eval ::harc::drift {
 # Any other element or an unreadable line fails, so that no piece of the
 # node is left out unseen.
 proc ::harc::drift::readNetlist {path name} {
-    if {[catch {open $path} channel]} {
-        error "drift: cannot read the extracted netlist $path"
-    }
-    set text [read $channel]
-    close $channel
-
-    # continuation lines join the line they continue, which keeps its number
-    set logical {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        if {[string index $line 0] eq "+" && [llength $logical]} {
-            lset logical end 1 "[lindex $logical end 1] [string range $line 1 end]"
-        } else {
-            lappend logical [list $lineNumber $line]
-        }
-    }
-
-    set inside 0
-    set found 0
-    set ports {}
+    set circuit [::harc::spice::subcircuit $path $name]
     set devices {}
     set capacitors {}
-    foreach entry $logical {
-        lassign $entry lineNumber line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {!$inside} {
-            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
-                set inside 1
-                set found 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            set inside 0
-            continue
-        }
+    foreach card [dict get $circuit cards] {
+        lassign $card lineNumber words
+        set line [join $words]
+        set words [lmap word $words {string tolower $word}]
         switch -glob -- [lindex $words 0] {
             x* {
                 lassign $words device drain gate source body model
@@ -81,15 +46,10 @@ proc ::harc::drift::readNetlist {path name} {
             }
         }
     }
-    if {!$found} {
-        error "drift: $path has no .subckt $name"
-    }
-    if {$inside} {
-        error "drift: .subckt $name in $path has no .ends"
-    }
     if {![llength $devices]} {
         error "drift: .subckt $name in $path has no devices"
     }
+    set ports [lmap port [dict get $circuit ports] {string tolower $port}]
     return [dict create ports $ports devices $devices capacitors $capacitors]
 }
 

@@ -157,18 +157,6 @@ proc ::harc::glitch::kitNetlist {} {
     return $path
 }
 
-proc ::harc::glitch::ports {netlist name} {
-    if {[catch {open $netlist} channel]} {
-        error "glitch: netlist $netlist cannot be read"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s+(\[^\\n\]*)\$" $text -> ports]} {
-        error "glitch: $netlist has no subcircuit $name"
-    }
-    return [string trim $ports]
-}
-
 # A deck holds one cell in one state with the glitch input flat at its
 # level; each run alters the source.
 proc ::harc::glitch::deck {cell corner plan netlist {limits ""}} {
@@ -202,7 +190,7 @@ proc ::harc::glitch::setup {cell corner state netlist {limits ""} {glitch ""}} {
         ".option $options" \
         ".param vdd=$vdd"]
 
-    set ports [ports $netlist $name]
+    set ports [dict get [::harc::spice::subcircuit $netlist $name] ports]
     foreach port $ports {
         set kind [dict get [dict get $cell ports] [string toupper $port]]
         switch -- $kind {
@@ -374,13 +362,8 @@ proc ::harc::glitch::criticalWidth {sessionName context recordName height} {
 # coarse point instead of bisecting) and -cell (a description given as a
 # dict, for a circuit that has no file of its own).
 proc ::harc::glitch::study {cellPath netlist corner index args} {
-    set options [dict create -dir "" -limits "" -grid 0 -cell ""]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "glitch: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::harc::spice::readOptions "glitch study" $args \
+        [dict create -dir "" -limits "" -grid 0 -cell ""]]
     set cell [dict get $options -cell]
     if {$cell eq ""} {
         set cell [::harc::describe::load $cellPath]

@@ -30,21 +30,16 @@ proc ::harc::glitchfull::whole {what value {least 1}} {
 }
 
 # -heights picks rows of the grid, every row when empty
-proc ::harc::glitchfull::settings {kind args} {
+proc ::harc::glitchfull::gridOptions {kind} {
     variable rows
-    checkKind $kind
     set full $::harc::glitch::full
-    set options [dict create -steps [dict get $full heights] -heights {} -rows [dict get $rows $kind] \
+    return [dict create -steps [dict get $full heights] -heights {} -rows [dict get $rows $kind] \
         -widths [dict create from [dict get $full from] to [dict get $full to] step 1]]
-    if {[llength $args] % 2} {
-        error "glitchfull: options '$args' do not come in pairs"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "glitchfull: unknown option $option, expected [join [dict keys $options] {, }]"
-        }
-        dict set options $option $value
-    }
+}
+
+proc ::harc::glitchfull::settings {kind args} {
+    checkKind $kind
+    set options [::harc::spice::readOptions "glitchfull settings" $args [gridOptions $kind]]
 
     set steps [whole "height steps" [dict get $options -steps]]
     set perShard [whole "rows in a shard" [dict get $options -rows]]
@@ -218,18 +213,11 @@ proc ::harc::glitchfull::writeShard {dir kind shard description cell corner plan
 proc ::harc::glitchfull::plan {kind cells corners args} {
     variable root
     checkKind $kind
-    set options [dict create -out [file join $root build hardening $kind] -limits "" \
+    set own [dict create -out [file join $root build hardening $kind] -limits "" \
         -descriptions [file join $root cells] -extracted [file join $root build extracted] \
         -generator "tclsh scripts/glitch_shards.tcl $kind"]
-    set gridOptions {}
-    foreach {option value} $args {
-        if {[dict exists $options $option]} {
-            dict set options $option $value
-        } else {
-            lappend gridOptions $option $value
-        }
-    }
-    set settings [settings $kind {*}$gridOptions]
+    set options [::harc::spice::readOptions "glitchfull plan" $args [dict merge [gridOptions $kind] $own]]
+    set settings [settings $kind {*}[dict remove $options {*}[dict keys $own]]]
     set out [file normalize [dict get $options -out]]
     set limits [dict get $options -limits]
     set generator [dict get $options -generator]
@@ -397,13 +385,8 @@ proc ::harc::glitchfull::runLine {step row} {
 # A failed run is written as failed and the shard goes on. A shard that
 # cannot run leaves error.txt and no result.
 proc ::harc::glitchfull::run {dir args} {
-    set options [dict create -force 0 -generator "tclsh scripts/glitch_shard.tcl $dir"]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "glitchfull: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::harc::spice::readOptions "glitchfull run" $args \
+        [dict create -force 0 -generator "tclsh scripts/glitch_shard.tcl $dir"]]
     set dir [file normalize $dir]
     set errorPath [file join $dir error.txt]
     try {
@@ -773,13 +756,8 @@ proc ::harc::glitchfull::criticalHeight {frontier steps} {
 proc ::harc::glitchfull::merge {kind args} {
     variable root
     checkKind $kind
-    set options [dict create -root [file join $root build hardening]]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "glitchfull: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::harc::spice::readOptions "glitchfull merge" $args \
+        [dict create -root [file join $root build hardening]]]
     set base [dict get $options -root]
     set other [expr {$kind eq "full" ? "frontier" : "full"}]
     set collected [collect [file join $base $kind]]

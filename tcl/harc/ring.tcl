@@ -73,8 +73,8 @@ proc ::harc::ring::module {text name} {
 # The extracted block: its instances as {name {cell CELL pins {PIN NET}}}
 # and the wiring capacitance on each net in pF. A coupling capacitor
 # counts in full on both of its nets.
-proc ::harc::ring::extracted {text top orders} {
-    set circuits [::harc::block::subcircuits $text]
+proc ::harc::ring::extracted {text top orders {what text}} {
+    set circuits [::harc::block::subcircuits $text $what]
     if {![dict exists $circuits $top]} {
         error "ring: the extracted netlist holds no subcircuit $top"
     }
@@ -561,16 +561,11 @@ proc ::harc::ring::agrees {measured hand} {
 # port order, and the HARC and kit Liberty of the corner.
 proc ::harc::ring::inputs {root args} {
     set kit [expr {[info exists ::env(PDK_ROOT)] ? [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell] : ""}]
-    set options [dict create -corner typ_1p20V_25C \
+    set defaults [dict create -corner typ_1p20V_25C \
         -verilog [list [file join $root block wchb_ring.v] [file join $root block harc_demo.v]] \
         -netlist [file join $root build block harc_demo.spice] \
         -cells "" -liberty "" -top harc_demo -module wchb_ring]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "ring: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::harc::spice::readOptions "ring inputs" $args $defaults]
     dict with options {}
     if {(${-cells} eq "" || ${-liberty} eq "") && $kit eq ""} {
         error "ring: PDK_ROOT is not set, so the kit's netlist and Liberty cannot be found"
@@ -604,7 +599,7 @@ proc ::harc::ring::inputs {root args} {
         readText $path "cell netlist"
     }
     set orders [::harc::block::port_orders ${-cells}]
-    set block [extracted [readText ${-netlist} "extracted block"] ${-top} $orders]
+    set block [extracted [readText ${-netlist} "extracted block"] ${-top} $orders ${-netlist}]
     set found [match $ring $bound $block]
     set cells [dict map {name instance} [dict get $ring instances] {dict get $instance cell}]
     set libraries {}

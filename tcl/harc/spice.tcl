@@ -27,7 +27,10 @@ namespace eval ::harc::spice {
         {is not a valid .*line}
     }
 
-    namespace export run batch models parse
+    # cards a netlist may hold outside its subcircuits
+    variable controls {.end .include .lib .param .option .options .global .temp}
+
+    namespace export run batch models parse subcircuits subcircuit
 }
 
 # kit and environment
@@ -155,23 +158,128 @@ proc ::harc::spice::simulate {dir ngspice deck log} {
     return [list $status $text]
 }
 
-proc ::harc::spice::readOptions {command arguments allowed} {
-    set values [dict create -dir "" -limit "" -require {}]
+# options of a command, with defaults, a dict of option and value
+proc ::harc::spice::readOptions {command arguments defaults} {
+    set values $defaults
+    set names [dict keys $defaults]
     if {[llength $arguments] % 2} {
-        error "spice: $command expects option value pairs, got '$arguments'"
+        error "$command expects option value pairs, got '$arguments'"
     }
     foreach {option value} $arguments {
-        if {$option ni $allowed} {
-            error "spice: $command has no option '$option', expected\
-                [join $allowed {, }]"
+        if {$option ni $names} {
+            error "$command has no option '$option', expected [join $names {, }]"
         }
         dict set values $option $value
     }
-    set limit [dict get $values -limit]
-    if {$limit ne "" && !([string is digit -strict $limit] && $limit > 0)} {
-        error "spice: -limit must be a positive count of points, got '$limit'"
+    if {"-limit" in $names} {
+        set limit [dict get $values -limit]
+        if {$limit ne "" && !([string is digit -strict $limit] && $limit > 0)} {
+            error "spice: -limit must be a positive count of points, got '$limit'"
+        }
     }
     return $values
+}
+
+# subcircuits
+
+# Subcircuits of a SPICE file, or of a text named what in messages, keyed
+# by their names in lower case. Each holds its name and ports as written,
+# the line of its .subckt card and its cards as {line words}.
+proc ::harc::spice::subcircuits {args} {
+    set usage "spice: subcircuits expects PATH or -text TEXT ?WHAT?"
+    if {[lindex $args 0] eq "-text"} {
+        if {[llength $args] ni {2 3}} {
+            error $usage
+        }
+        lassign [lrange $args 1 end] text what
+        if {[llength $args] == 2} {
+            set what text
+        }
+        return [readSubcircuits $text $what]
+    }
+    if {[llength $args] != 1} {
+        error $usage
+    }
+    set path [lindex $args 0]
+    if {[catch {open $path} channel] || [catch {read $channel} text]} {
+        catch {close $channel}
+        error "spice: $path cannot be read"
+    }
+    close $channel
+    return [readSubcircuits $text $path]
+}
+
+proc ::harc::spice::subcircuit {path name} {
+    set circuits [subcircuits $path]
+    set key [string tolower $name]
+    if {![dict exists $circuits $key]} {
+        error "spice: $path has no .subckt $name"
+    }
+    return [dict get $circuits $key]
+}
+
+proc ::harc::spice::readSubcircuits {text what} {
+    variable controls
+
+    # cards with the line they start on
+    set cards {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $cards]} {
+                error "spice: $what line $lineNumber: a continuation with nothing before it"
+            }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend cards [list $lineNumber $line]
+    }
+
+    set found [dict create]
+    set current ""
+    foreach card $cards {
+        lassign $card lineNumber line
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {[llength $words] < 2} {
+                error "spice: $what line $lineNumber: .subckt without a name"
+            }
+            set name [lindex $words 1]
+            if {$current ne ""} {
+                error "spice: $what line $lineNumber: .subckt $name before the .ends of\
+                    [dict get $found $current name]"
+            }
+            set current [string tolower $name]
+            if {[dict exists $found $current]} {
+                error "spice: $what line $lineNumber: subcircuit $name is defined twice,\
+                    first on line [dict get $found $current line]"
+            }
+            dict set found $current [dict create name $name ports [lrange $words 2 end] \
+                line $lineNumber cards {}]
+            set body {}
+        } elseif {$keyword eq ".ends"} {
+            if {$current eq ""} {
+                error "spice: $what line $lineNumber: .ends without .subckt"
+            }
+            dict set found $current cards $body
+            set current ""
+        } elseif {$current ne ""} {
+            lappend body [list $lineNumber $words]
+        } elseif {$keyword ni $controls} {
+            error "spice: $what line $lineNumber: a card outside every subcircuit: $line"
+        }
+    }
+    if {$current ne ""} {
+        error "spice: $what line [dict get $found $current line]: subcircuit\
+            [dict get $found $current name] has no .ends"
+    }
+    return $found
 }
 
 # measure lines
@@ -280,7 +388,7 @@ proc ::harc::spice::check {result what limit require} {
 }
 
 proc ::harc::spice::parse {text args} {
-    set options [readOptions parse $args {-limit -require}]
+    set options [readOptions "spice parse" $args {-limit "" -require {}}]
     return [check [readOutput $text] "ngspice output" \
         [dict get $options -limit] [dict get $options -require]]
 }
@@ -291,7 +399,7 @@ proc ::harc::spice::parse {text args} {
 # over. ngspice has no step cap of its own (it ignores itl5), so the deck's
 # stop time is what bounds a run.
 proc ::harc::spice::run {deck args} {
-    set options [readOptions run $args {-dir -limit -require}]
+    set options [readOptions "spice run" $args {-dir "" -limit "" -require {}}]
     set deck [checkDeck $deck]
     lassign [prepare [dict get $options -dir]] dir ngspice
     set log [file join $dir ngspice.log]
@@ -309,11 +417,12 @@ proc ::harc::spice::run {deck args} {
 
 # One ngspice process loads the deck once and repeats its analysis for every
 # entry of runs, a list of dicts of .param names and values, with alterparam
-# and reset. The result holds one pair for each run, "ok MEASURES" or
-# "failed MESSAGE". A failed run is a result the caller must report, not an
-# error, so that one bad point does not cost the rest of the batch.
+# and reset. The result holds one item for each run, "ok MEASURES" or
+# "failed MESSAGE MEASURES", the latter with what the run did print. A
+# failed run is a result the caller must report, not an error, so that one
+# bad point does not cost the rest of the batch.
 proc ::harc::spice::batch {deck runs args} {
-    set options [readOptions batch $args {-dir -limit -require}]
+    set options [readOptions "spice batch" $args {-dir "" -limit "" -require {}}]
     set deck [checkDeck $deck]
     if {[llength $runs] == 0} {
         error "spice: batch of $deck has no runs"
@@ -403,7 +512,7 @@ proc ::harc::spice::batch {deck runs args} {
             check $result "run $index of $deck (log $log)" \
                 [dict get $options -limit] [dict get $options -require]
         } outcome]} {
-            lappend results [list failed $outcome]
+            lappend results [list failed $outcome [dict get $result measures]]
         } else {
             lappend results [list ok $outcome]
         }
@@ -419,7 +528,7 @@ proc ::harc::spice::batch {deck runs args} {
 # "ok MEASURES" or "failed MESSAGE", as a batched run's is. The prompt
 # lines that echo each command are dropped before the output is read.
 proc ::harc::spice::start {deck args} {
-    set options [readOptions start $args {-dir}]
+    set options [readOptions "spice start" $args {-dir ""}]
     set deck [checkDeck $deck]
     if {[regexp {[\s"]} $deck]} {
         error "spice: session deck path '$deck' holds a space or quote"
@@ -478,7 +587,7 @@ proc ::harc::spice::exchange {session commands} {
 # that must be present
 proc ::harc::spice::ask {sessionName commands args} {
     upvar 1 $sessionName session
-    set options [readOptions ask $args {-limit -require}]
+    set options [readOptions "spice ask" $args {-limit "" -require {}}]
     lassign [exchange $session $commands] session text
     set result [readOutput $text]
     if {[llength [dict get $result points]] == 0} {

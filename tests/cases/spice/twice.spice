@@ -1,0 +1,7 @@
+* the inverter twice, the second in capitals
+.subckt inv_x1 A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends
+.subckt INV_X1 A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends

@@ -1,0 +1,4 @@
+* the file ends inside the inverter
+.subckt INV_X1 A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
