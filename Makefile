@@ -10,7 +10,8 @@ LIB_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/harc_$(corner).lib)
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell).tcl)
-CHARACTERISER := tcl/harc/describe.tcl tcl/harc/spice.tcl tcl/harc/characterise.tcl tcl/harc/liberty.tcl
+CHARACTERISER := $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/kit.tcl tcl/harc/walk.tcl tcl/harc/arcdeck.tcl \
+	tcl/harc/pool.tcl tcl/harc/characterise.tcl tcl/harc/liberty.tcl
 
 BASELINE := build/baseline/harc_baseline_typ_1p20V_25C.lib
 
@@ -100,7 +101,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 $(LIBS) &: $(EXTRACTED) $(DESCRIPTIONS) $(LEFS) $(CHARACTERISER) scripts/characterise.tcl
 	tclsh scripts/characterise.tcl $(CELLS)
 
-build/verilog/harc.v: build/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib $(DESCRIPTIONS) tcl/harc/verilog.tcl tcl/harc/liberty.tcl scripts/verilog.tcl
+build/verilog/harc.v: build/lib/typ_1p20V_25C/harc_typ_1p20V_25C.lib $(DESCRIPTIONS) tcl/harc/walk.tcl tcl/harc/kit.tcl tcl/harc/verilog.tcl tcl/harc/liberty.tcl scripts/verilog.tcl
 	tclsh scripts/verilog.tcl $(CELLS)
 
 # shipped-gate reference, made outside CI and committed by update-views
@@ -121,8 +122,10 @@ BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/harc_demo/base
 BLOCK_ROUTED := $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.v
 VIEW_LIBS := $(foreach corner,$(LIB_CORNERS),views/lib/$(corner)/harc_$(corner).lib)
-ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	WORK_HOME=$(CURDIR)/$(BLOCK) HARC_ROOT=$(CURDIR)
+# ORFS's own targets race under a parallel make, so the flow runs in a
+# make of its own with one job and without this make's jobserver
+ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 --no-print-directory -C $(FLOW_HOME) \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) HARC_ROOT=$(CURDIR)
 
 BLOCK_SOURCES := $(BLOCK)/src/and_dims.v $(BLOCK)/src/and_dimxs.v block/wchb_ring.v block/harc_demo.v
 
@@ -170,7 +173,7 @@ HARDENING_CORNERS := typ_1p20V_25C slow_1p08V_125C
 HARDENING_OPTIONS := $(foreach corner,$(HARDENING_CORNERS),-corner $(corner))
 
 CHARGE := tcl/harc/charge.tcl tcl/harc/glitch.tcl tcl/harc/budget.tcl tcl/harc/spice.tcl \
-	tcl/harc/characterise.tcl scripts/charge.tcl signoff/harc.limits.toml
+	tcl/harc/pool.tcl scripts/charge.tcl signoff/harc.limits.toml
 
 hardening: $(HARDENING)/glitch.txt $(HARDENING)/charge.txt hardening-rules glitch-cross
 
@@ -199,7 +202,7 @@ glitch-cross: $(HARDENING)/glitch.txt
 	tclsh scripts/glitch_cross.tcl -figure width
 	tclsh scripts/glitch_cross.tcl -figure height
 
-$(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl signoff/harc.limits.toml
+$(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/pool.tcl tcl/harc/glitch.tcl scripts/glitch.tcl signoff/harc.limits.toml
 	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -out $@ $(CELLS)
 
 $(HARDENING)/baseline/glitch.txt: $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl scripts/baseline.tcl signoff/harc.limits.toml

@@ -108,7 +108,7 @@ RESET_B and SET_B are active low and override A and B. RESET_B falling is a clea
      - Q rises (arc RESET_B to Q, condition A&B)
      - Q stays 1
 
-Each cell is characterised at the three Liberty corners on the netlist that ``signoff extract`` writes, with the kit's index of input slew and output load (7 by 7) and its thresholds. Midpoints are simulated in the last interval of the slews and the first interval of the loads, the only intervals where C2_X1 bent at any corner. Where the straight line between two index points misses a midpoint by more than half of 5 % (or of 2 ps, where that is more), the midpoint is added to the index of that arc.
+Each cell is characterised at the three Liberty corners on the netlist that ``signoff extract`` writes, with the kit's index of input slew and output load (7 by 7) and its thresholds. At each index point one transient walks the cell through every arc. For each input pin the walk takes the pin up and down at every state of the other inputs in which it moves the output, with the moves that set up each state, and a shortest route of single-input moves joins one pin's part to the next. For C2_X1 the walk is B rises, A rises (Q rises), B falls, A falls (Q falls), A rises, B rises (Q rises), A falls, B falls (Q falls). Every input moves at the slew of the point, and the table of an arc is that of its slowest state at each point. Midpoints are simulated in the last interval of the slews and the first interval of the loads, the only intervals where C2_X1 bent at any corner. Where the straight line between two index points misses a midpoint by more than half of 5 % (or of 2 ps, where that is more), the midpoint is added to the index of that arc.
 
 Row template
 ------------

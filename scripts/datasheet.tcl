@@ -42,11 +42,11 @@ if {[catch {
             spec "signoff run signoff/harc.toml on the build at commit $commit" \
             baseline "the committed reference $reference, written by tclsh scripts/baseline.tcl (make baseline)"]
         set plot ${name}_glitch.svg
-        ::harc::characterise::write [file join $root doc datasheets $plot] \
+        ::harc::write [file join $root doc datasheets $plot] \
             [::harc::hardening::plot [dict get $hardening studies] $name [dict get $sources datasheet]]
         set section [::harc::hardening::section $hardening $name $plot]
         set path [file join $root doc datasheets $name.md]
-        ::harc::characterise::write $path \
+        ::harc::write $path \
             [::harc::datasheet::text $cell $corners $libraries $baseline $equivalent $spec $sources $section]
         puts "wrote doc/datasheets/$name.md at commit $commit"
     }

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util describe spice characterise liberty budget glitch} {
+foreach part {util describe spice pool kit liberty budget glitch} {
     source [file join $root tcl harc $part.tcl]
 }
 
@@ -50,7 +50,7 @@ if {[catch {
                 expr {$net eq "X" ? "hold" : $net}
             }]
             set netlist [file join $folder [dict get $cell name].spice]
-            ::harc::characterise::write $netlist [::harc::baseline::subcircuit $name]
+            ::harc::write $netlist [::harc::baseline::subcircuit $name]
         } else {
             set netlist [file join $root build extracted $name.spice]
             if {![file readable $netlist]} {
@@ -68,7 +68,7 @@ if {[catch {
     }
 
     set started [clock milliseconds]
-    set results [::harc::characterise::pool $tasks $folder]
+    set results [::harc::pool::run $tasks $folder]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set what [expr {$baseline ? "shipped-gate equivalents" : "cells"}]
@@ -83,9 +83,9 @@ if {[catch {
         }
     }
     file mkdir [file dirname $out]
-    ::harc::characterise::write $out "[join $lines \n]\n"
-    ::harc::characterise::write [file rootname $out]_runs.txt "[join $runLines \n]\n"
-    set figures [::harc::characterise::figures]
+    ::harc::write $out "[join $lines \n]\n"
+    ::harc::write [file rootname $out]_runs.txt "[join $runLines \n]\n"
+    set figures [::harc::pool::figures]
     puts "glitch: [llength $results] studies of the $what, [dict get $figures runs] ngspice runs,\
         [dict get $figures core_seconds] core-seconds, $wall s wall; wrote $out"
 } message]} {

@@ -34,7 +34,7 @@ if {[catch {
     if {$print} {
         puts $text
     } else {
-        ::harc::characterise::write [file join $root doc hardening.md] $text
+        ::harc::write [file join $root doc hardening.md] $text
         puts "wrote doc/hardening.md$at"
     }
 } message]} {

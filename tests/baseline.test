@@ -159,7 +159,7 @@ test baseline-function-1 {every equivalent follows its cell's function at every 
     environment {
         join [lmap name {C2_X1 C2N_X1 C2R_X1 C2S_X1 ACP2_X1} {
             set netlist [file join $work ${name}_BASE.spice]
-            ::harc::characterise::write $netlist [::harc::baseline::subcircuit $name]
+            ::harc::write $netlist [::harc::baseline::subcircuit $name]
             set rows [::harc::baseline::check [::harc::baseline::describe $name [description $name]] \
                 $netlist ${name}_BASE [file join $work $name]]
             list $name [lmap row $rows {string cat [lindex $row 0] : [lindex $row 1]}]
@@ -175,7 +175,7 @@ ACP2_X1 {00:0 10:0 11:1 01:0 11:1 10:1}}
 test baseline-function-2 {an equivalent of another function fails the check} -body {
     environment {
         set netlist [file join $work wrong.spice]
-        ::harc::characterise::write $netlist [string map {ACP2_X1_BASE C2_X1_BASE} [::harc::baseline::subcircuit ACP2_X1]]
+        ::harc::write $netlist [string map {ACP2_X1_BASE C2_X1_BASE} [::harc::baseline::subcircuit ACP2_X1]]
         ::harc::baseline::check [::harc::baseline::describe C2_X1 [description C2_X1]] \
             $netlist C2_X1_BASE [file join $work wrong]
     }

@@ -20,8 +20,8 @@ proc ::budget_test::stages {args} {
     return [dict merge {unit 10 layout 0 extraction 3000 block 0 faults 0} $args]
 }
 
-# C2_X1 characterises in two cases of at most 8 x 8 points and one leakage
-# run at each of the characteriser's three corners, 3 x 129 = 387 runs.
+# C2_X1 walks once at each of at most 8 x 8 points and has one leakage run
+# at each of the characteriser's three corners, 3 x 65 = 195 runs.
 # The project's hardening parameters at corners a and b, on the test
 # descriptions. C2_X1 has four vulnerable states with one glitch input
 # each; each takes 7 widths of 4 runs and 8 at full height, 36 glitch
@@ -78,14 +78,14 @@ test budget-4 {an include adds its corners, benches and rows} -body {
 
 test budget-5 {the stage counts, the bench runs and the hardening runs add up} -body {
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages] -cap 7000
-} -result {unit 10 layout 0 extraction 3000 characterisation 387 block 0 benches 10 hardening 516 faults 0 total 3923}
+} -result {unit 10 layout 0 extraction 3000 characterisation 195 block 0 benches 10 hardening 516 faults 0 total 3731}
 
 test budget-6 {a total exactly at the cap passes} -body {
-    dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3087] -cap 7000] total
+    dict get [::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3279] -cap 7000] total
 } -result 7000
 
 test budget-7 {a total one run past the cap fails} -body {
-    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3088] -cap 7000
+    ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages unit 3280] -cap 7000
 } -returnCodes error -result {budget: the CI stages plan 7001 ngspice runs, above the cap of 7000}
 
 test budget-8 {a missing stage count fails} -body {
@@ -239,13 +239,13 @@ test budget-characterisation-1 {characterisation is counted, never given} -body 
     ::budget_test::total [::budget_test::config included] -stages [::budget_test::stages characterisation 1070]
 } -returnCodes error -result {budget: stage characterisation is counted from the configuration and cannot be given}
 
-test budget-characterisation-2 {characterisation grows with the cases of each library cell} -body {
+test budget-characterisation-2 {characterisation grows by one walk a point for each library cell} -body {
     set config [::budget_test::config included]
     set cells [file join $::budget_test::root tests cases cells]
     set one [::harc::budget::characterisationRuns $config $cells]
     dict set config tables library cells {C2_X1 C2R_X1}
     list $one [::harc::budget::characterisationRuns $config $cells]
-} -result {387 1350}
+} -result {195 390}
 
 test budget-characterisation-3 {a missing description fails} -body {
     set config [::budget_test::config included]

@@ -8,7 +8,7 @@ namespace eval ::characterise_test {
     # other sessions may run this file at the same time
     variable work [file join $root build tests characterise-[pid]]
 }
-foreach part {util describe spice characterise liberty} {
+foreach part {util describe spice kit walk arcdeck pool characterise liberty} {
     source [file join $::characterise_test::root tcl harc $part.tcl]
 }
 file delete -force $::characterise_test::work
@@ -27,19 +27,17 @@ proc ::characterise_test::cell {} {
     return [::harc::describe::load [file join $root cells C2_X1.tcl]]
 }
 
-proc ::characterise_test::caseOf {pin} {
-    foreach case [::harc::characterise::cases [cell]] {
-        if {[dict get $case pin] eq $pin} {
-            return $case
-        }
-    }
-    error "no case for $pin"
+proc ::characterise_test::walk {} {
+    return [::harc::walk::walk [cell]]
 }
 
-# the measures of arcs_a.out, digested as the characteriser does
-proc ::characterise_test::digest {measures} {
-    set case [caseOf A]
-    return [::harc::characterise::digest $measures [dict get $case moves] [dict get $case path] 1.2 1]
+# the measures of walk_c2.out, digested as the characteriser does
+proc ::characterise_test::digest {measures {failure ""}} {
+    return [::harc::characterise::digest $measures [walk] Q 1.2 1 $failure]
+}
+
+proc ::characterise_test::measures {} {
+    return [::harc::spice::parse [slurp walk_c2.out]]
 }
 
 proc ::characterise_test::environment {body} {
@@ -54,40 +52,80 @@ proc ::characterise_test::environment {body} {
     return -options $options $result
 }
 
-# arcs of the C-element
+# measures of a walk
 
-test characterise-arcs-1 {Q rises on the last input to rise and falls on the last to fall} -body {
-    lmap case [::harc::characterise::cases [::characterise_test::cell]] {
-        list [dict get $case pin] [dict get $case when]
+test characterise-measures-1 {a good run gives the delay and slew of all four arcs} -body {
+    set moves [::characterise_test::digest [::characterise_test::measures]]
+    lmap move $moves {
+        expr {[dict exists $move delay] ? [list [dict get $move delay] [dict get $move slew]] : [continue]}
     }
-} -result {{A {1 B 0 !B}} {B {1 A 0 !A}}}
+} -result {{8.027421e-11 4.095129e-11} {1.085071e-10 4.019165e-11} {8.108473e-11 4.124755e-11} {1.100763e-10 4.016521e-11}}
 
-test characterise-arcs-2 {the path of A: B up, A up, B down, A down, from power-up at 00} -body {
-    set case [::characterise_test::caseOf A]
-    list [dict get $case path] [lmap move [dict get $case moves] {
-        list [dict get $move pin] [dict get $move edge] [dict get $move switches] [dict get $move measured]
-    }]
-} -result {{{{0 0} 0} {{0 1} 0} {{1 1} 1} {{1 0} 1} {{0 0} 0}} {{B 1 0 0} {A 1 1 1} {B 0 0 0} {A 0 1 1}}}
+# Move 1 (A rising, Q rising) draws its charge from the supply and from A
+# over its own window, and VDD times the supply charge is its energy.
+test characterise-measures-2 {the energy and input charge of a move come from its own window} -body {
+    set measures [::characterise_test::measures]
+    set moves [::characterise_test::digest $measures]
+    lmap index {1 2} {
+        set move [lindex $moves $index]
+        list [expr {abs([dict get $move energy] + 1.2 * [dict get $measures supply$index]) < 1e-21}] \
+            [expr {abs([dict get $move charge] + [dict get $measures charge$index]) < 1e-21}] \
+            [expr {[dict get $move energy] > 0}] [expr {[dict get $move charge] > 0}]
+    }
+} -result {{1 1 1 1} {1 1 1 0}}
 
-test characterise-arcs-3 {each side state of C2_X1 holds one vector} -body {
-    set cell [::characterise_test::cell]
-    list [::harc::characterise::sides $cell A 1] [::harc::characterise::sides $cell A 0]
-} -result {{{0 1}} {{1 0}}}
+test characterise-measures-3 {a garbled value fails in the parser} -body {
+    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp walk_c2_garbled.out]]
+} -returnCodes error -match glob -result {*line does not parse as a measure: delay5*}
 
-test characterise-arcs-4 {a condition over every state of the other inputs is 1} -body {
-    set cell [::characterise_test::cell]
-    list [::harc::characterise::condition $cell A {{0 0} {0 1}}] \
-        [::harc::characterise::condition $cell A {{0 1}}] \
-        [::harc::characterise::condition $cell B {{0 0}}]
-} -result {1 B !A}
+test characterise-measures-4 {a missing delay fails its own arc and no other} -body {
+    ::characterise_test::digest [dict remove [::characterise_test::measures] delay5]
+} -returnCodes error -result {arc B rise to Q rise with A (move 5) has no measure delay5}
 
-test characterise-arcs-5 {the measured move of each edge, not the first measured move} -body {
-    set moves [dict get [::characterise_test::caseOf A] moves]
-    set unmeasured [lmap move $moves {dict replace $move measured 0}]
-    list [::harc::characterise::measuredMove $moves 1] [::harc::characterise::measuredMove $moves 0] \
-        [::harc::characterise::measuredMove [lrange $moves 0 1] 0] \
-        [::harc::characterise::measuredMove $unmeasured 1]
-} -result {1 3 {} {}}
+test characterise-measures-5 {a missing measure of a set-up move fails that move} -body {
+    ::characterise_test::digest [dict remove [::characterise_test::measures] charge2]
+} -returnCodes error -result {move 2 (B to 0) has no measure charge2}
+
+test characterise-measures-6 {a truncated log fails every arc past its end} -body {
+    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp walk_c2_truncated.out]]
+} -returnCodes error -match glob -result {move 0 (B to 1) has no measure initial
+  arc A fall to Q fall with !B (move 3) has no measure delay3, slew3, supply3, charge3, final3, window3*arc B fall to Q fall with !A (move 7)*}
+
+test characterise-measures-7 {an empty log fails from the first move} -body {
+    ::characterise_test::digest {}
+} -returnCodes error -match glob -result {move 0 (B to 1) has no measure initial, supply0, charge0, final0, window0*arc B fall to Q fall with !A (move 7) has no measure delay7, slew7, supply7, charge7, final7, window7}
+
+test characterise-measures-8 {a value that is not a number fails} -body {
+    ::characterise_test::digest [dict replace [::characterise_test::measures] final4 nan]
+} -returnCodes error -result {measure final4 is 'nan', which is not a number}
+
+test characterise-measures-9 {the output 2 % short of its rail passes, and just past it fails} -body {
+    set measures [::characterise_test::measures]
+    set inside [dict replace $measures final1 [expr {1.2 - 0.024 + 1e-6}]]
+    set past [dict replace $measures final1 [expr {1.2 - 0.024 - 1e-6}]]
+    list [llength [::characterise_test::digest $inside]] \
+        [catch {::characterise_test::digest $past} message] $message
+} -result {8 1 {after move 1 (A to 1) the output is at 1.175999 V, not within 2 % of 1.2 V}}
+
+test characterise-measures-10 {an output that starts away from its rail fails} -body {
+    ::characterise_test::digest [dict replace [::characterise_test::measures] initial 0.6]
+} -returnCodes error -match glob -result {the output starts at 0.6 V, not at 0 V}
+
+test characterise-measures-11 {a slew of zero fails, and the least positive slew passes} -body {
+    set measures [::characterise_test::measures]
+    set least [::characterise_test::digest [dict replace $measures slew1 1e-15]]
+    list [dict get [lindex $least 1] slew] \
+        [catch {::characterise_test::digest [dict replace $measures slew1 0]} message] $message
+} -result {1e-15 1 {arc A rise to Q rise with B (move 1) gives a slew of 0 s}}
+
+test characterise-measures-12 {a run that ngspice failed names the arcs it missed and ngspice's message} -body {
+    ::characterise_test::digest [dict remove [::characterise_test::measures] delay7 slew7] \
+        "run 3 failed: timestep too small"
+} -returnCodes error -result "arc B fall to Q fall with !A (move 7) has no measure delay7, slew7\n  run 3 failed: timestep too small"
+
+test characterise-measures-13 {a failed run is never taken for a good one, whatever it printed} -body {
+    ::characterise_test::digest [::characterise_test::measures] "run 3 failed: line 9: error"
+} -returnCodes error -result {run 3 failed: line 9: error}
 
 # worst state
 
@@ -114,50 +152,15 @@ test characterise-slowest-4 {no state fails} -body {
     ::harc::characterise::slowest {}
 } -returnCodes error -match glob -result {*no state to choose from}
 
-# measures
-
-test characterise-measures-1 {a good run gives the delay and slew of both edges} -body {
-    set moves [::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]]
-    lmap move $moves {
-        expr {[dict exists $move delay] ? [list [dict get $move delay] [dict get $move slew]] : [continue]}
-    }
-} -result {{1.080832e-10 3.812009e-11} {1.332148e-10 3.802105e-11}}
-
-test characterise-measures-2 {a garbled value fails in the parser} -body {
-    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_garbled.out]]
-} -returnCodes error -match glob -result {*line 9: line does not parse as a measure: delay1*}
-
-test characterise-measures-3 {a missing measure fails} -body {
-    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_missing.out]]
-} -returnCodes error -result {characterise: measure slew3 is missing}
-
-test characterise-measures-4 {a truncated log fails} -body {
-    ::characterise_test::digest [::harc::spice::parse [::characterise_test::slurp arcs_a_truncated.out]]
-} -returnCodes error -match glob -result {characterise: measure * is missing}
-
-test characterise-measures-5 {an empty log fails} -body {
-    ::characterise_test::digest [::harc::spice::parse ""]
-} -returnCodes error -result {characterise: measure initial is missing}
-
-test characterise-measures-6 {the output 2 % short of its rail passes, and just past it fails} -body {
-    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
-    set inside [dict replace $measures final1 [expr {1.2 - 0.024 + 1e-6}]]
-    set past [dict replace $measures final1 [expr {1.2 - 0.024 - 1e-6}]]
-    list [llength [::characterise_test::digest $inside]] \
-        [catch {::characterise_test::digest $past} message] $message
-} -result {4 1 {characterise: after move 1 (A to 1) the output is at 1.175999 V, not within 2 % of 1.2 V}}
-
-test characterise-measures-7 {an output that starts away from its rail fails} -body {
-    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
-    ::characterise_test::digest [dict replace $measures initial 0.6]
-} -returnCodes error -match glob -result {*the output starts at 0.6 V, not at 0 V}
-
-test characterise-measures-8 {a slew of zero fails, and the least positive slew passes} -body {
-    set measures [::harc::spice::parse [::characterise_test::slurp arcs_a.out]]
-    set least [::characterise_test::digest [dict replace $measures slew1 1e-15]]
-    list [dict get [lindex $least 1] slew] \
-        [catch {::characterise_test::digest [dict replace $measures slew1 0]} message] $message
-} -result {1e-15 1 {characterise: move 1 gives a slew of 0 s}}
+# the clear of C2R_X1 at three side states: moves 0, 2 and 4 of a walk
+test characterise-slowest-6 {an arc's item at a point is its slowest side state's, in either order} -body {
+    set move {delay 2e-10 slew 1e-11}
+    set slow {delay 3e-10 slew 2e-11}
+    set points [dict create {0.0186 0.001} [list $move {} $slow {} $move]]
+    set reversed [dict create {0.0186 0.001} [list $slow {} $move {} $move]]
+    list [::harc::characterise::slowestItem $points {0.0186 0.001} {0 2 4}] \
+        [::harc::characterise::slowestItem $reversed {0.0186 0.001} {0 2 4}]
+} -result {{2 {delay 3e-10 slew 2e-11}} {0 {delay 3e-10 slew 2e-11}}}
 
 # tables
 
@@ -208,15 +211,15 @@ test characterise-bends-3 {a load midpoint that misses adds its load} -body {
 # kit conventions
 
 test characterise-kit-1 {units, thresholds and index come from the kit's typical Liberty} -body {
-    set kit [::harc::characterise::conventions [::harc::characterise::kitLibrary typ_1p20V_25C]]
+    set kit [::harc::kit::conventions [::harc::kit::library typ_1p20V_25C]]
     list [dict get $kit time_unit] [dict get $kit capacitive_load_unit] \
         [dict get $kit slew_lower_threshold_pct_rise] [dict get $kit slew_upper_threshold_pct_fall] \
         [dict get $kit slew_derate_from_library] [dict get $kit delay slews] [dict get $kit delay loads]
 } -result {1ns {1 pf} 20 80 1 {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}}
 
 test characterise-kit-2 {a kit that is not there fails} -body {
-    ::harc::characterise::conventions [file join $::characterise_test::work nokit sg13g2_stdcell_typ_1p20V_25C.lib]
-} -returnCodes error -match glob -result {characterise: cannot read the kit's Liberty *nokit*}
+    ::harc::kit::conventions [file join $::characterise_test::work nokit sg13g2_stdcell_typ_1p20V_25C.lib]
+} -returnCodes error -match glob -result {kit: cannot read the kit's Liberty *nokit*}
 
 test characterise-kit-3 {an unknown corner fails} -body {
     ::harc::characterise::run C2_X1 nokit
@@ -227,22 +230,66 @@ test characterise-kit-3 {an unknown corner fails} -body {
 # opens with the reference cell has an empty head and fails on its units
 # first.
 test characterise-kit-4 {a file that opens with the reference cell fails on its head} -body {
-    ::harc::characterise::conventions [file join $::characterise_test::cases reference_first.lib]
-} -returnCodes error -match glob -result {characterise: *reference_first.lib has no time_unit}
+    ::harc::kit::conventions [file join $::characterise_test::cases reference_first.lib]
+} -returnCodes error -match glob -result {kit: *reference_first.lib has no time_unit}
+
+test characterise-kit-5 {units scale in either case, and a unit that cannot be read fails} -body {
+    list [::harc::kit::scale 1ns] [::harc::kit::scale {1 pf}] [::harc::kit::scale 1pW] \
+        [catch {::harc::kit::scale 1furlong} message] $message
+} -result {1e-9 1e-12 1e-12 1 {kit: unit '1furlong' cannot be read}}
 
 # pool
 
-test characterise-pool-1 {a failed task fails the pool} -body {
+test characterise-pool-1 {a task that stops fails the pool} -body {
     ::characterise_test::environment {
-        ::harc::characterise::pool [list [dict create \
+        ::harc::pool::run [list [dict create \
             deck [file join $::characterise_test::work no_such.cir] runs {{slew 1e-11}} require {}]] \
             [file join $::characterise_test::work pool] 2
     }
-} -returnCodes error -match glob -result {*1 ngspice tasks failed*deck *no_such.cir not found*}
+} -returnCodes error -match glob -result {pool: 1 ngspice tasks failed*deck *no_such.cir not found*}
 
 test characterise-pool-2 {at most 8 workers} -body {
-    expr {[::harc::characterise::workers] >= 1 && [::harc::characterise::workers] <= 8}
+    expr {[::harc::pool::workers] >= 1 && [::harc::pool::workers] <= 8}
 } -result 1
+
+# one walk deck of C2_X1 at typ on its extracted netlist, with the runs at
+# the given points of {slew load} in seconds and farads
+proc ::characterise_test::job {points} {
+    variable root
+    variable work
+    set cell [cell]
+    set walk [walk]
+    set kit [::harc::kit::conventions [::harc::kit::library typ_1p20V_25C]]
+    set deck [file join $work walk.cir]
+    ::harc::write $deck [::harc::arcdeck::walk $cell $walk typ_1p20V_25C {process tt vdd 1.2 temp 25} $kit \
+        [file join $root build extracted C2_X1.spice]]
+    return [dict create corner typ_1p20V_25C cell C2_X1 deck $deck walk $walk output Q vdd 1.2 \
+        derate 1 runs [lmap point $points {
+            lassign $point slew load
+            list [::harc::characterise::key [expr {$slew * 1e9}] [expr {$load * 1e12}]] [dict create slew $slew load $load]
+        }]]
+}
+
+# With a slew of 0 each edge of an input falls exactly at the start of its
+# measure, so the two delays that trigger on B find no crossing, while A's
+# arcs and every other measure of the run are printed.
+test characterise-point-1 {a point names the arcs that it missed, with the cell, corner, slew and load} -body {
+    ::characterise_test::environment {
+        ::harc::characterise::simulate [list [::characterise_test::job {{1.86e-11 1e-15} {0 1e-15}}]]
+    }
+} -returnCodes error -match glob -result {characterise: C2_X1 at typ_1p20V_25C, slew 0, load 0.001 (*walk.cir):
+  arc B rise to Q rise with A (move 5) has no measure delay5
+  arc B fall to Q fall with !A (move 7) has no measure delay7
+  spice: run 2 of *delay5*}
+
+test characterise-point-2 {the runs and core-seconds of each cell and corner are counted} -body {
+    set ::harc::characterise::spent {}
+    ::characterise_test::environment {
+        ::harc::characterise::simulate [list [::characterise_test::job {{1.86e-11 1e-15} {9.66e-11 2.34e-14}}]]
+    }
+    set figures [dict get $::harc::characterise::spent {typ_1p20V_25C C2_X1}]
+    list [lindex $figures 0] [expr {[lindex $figures 1] > 0}]
+} -result {2 1}
 
 # hand check of the pin capacitance of A
 #
@@ -279,17 +326,12 @@ test characterise-capacitance-1 {pin capacitance of A within a factor of 1.33 of
     close $channel
     set hand [expr {$cinv * $width * $leff * ($vdd - 0.45) / $vdd + 2 * $cox * $overlap * $width + $wiring}]
 
-    set kit [::harc::characterise::conventions [::harc::characterise::kitLibrary typ_1p20V_25C]]
-    set case [::characterise_test::caseOf A]
-    set deck [file join $::characterise_test::work arcs_a.cir]
-    ::harc::characterise::write $deck [::harc::characterise::deck $cell $case typ_1p20V_25C $kit \
-        [file join $root build extracted C2_X1.spice]]
+    set job [::characterise_test::job {{1.86e-11 1e-15}}]
     set result [::characterise_test::environment {
-        ::harc::spice::batch $deck {{slew 1.86e-11 load 1e-15}} -dir [file join $::characterise_test::work run] \
-            -require [::harc::characterise::required [dict get $case moves]]
+        ::harc::spice::batch [dict get $job deck] {{slew 1.86e-11 load 1e-15}} -dir [file join $::characterise_test::work run]
     }]
     lassign [lindex $result 0] status measures
-    set moves [::harc::characterise::digest $measures [dict get $case moves] [dict get $case path] $vdd 1]
+    set moves [::harc::characterise::digest $measures [dict get $job walk] Q $vdd 1]
     set measured [expr {[dict get [lindex $moves 1] charge] / $vdd}]
     set ratio [expr {$measured / $hand}]
     list $status [expr {$ratio > 1 / 1.33 && $ratio < 1.33}] [format "%.2f fF from the device sizes, %.2f fF in ngspice" \

@@ -169,7 +169,7 @@ test datasheet-release-5 {a RESET_B that does not force the output fails} -body 
     set cell [cell C2R_X1]
     dict set cell nextstate {Q {(A & B) | (Q & (A | B)) | !RESET_B & A}}
     ::harc::datasheet::forcing $cell
-} -returnCodes error -result {characterise: C2R_X1: RESET_B low does not force the output to 0 at 010 with 1 stored}
+} -returnCodes error -result {walk: C2R_X1: RESET_B low does not force the output to 0 at 010 with 1 stored}
 
 # figures
 

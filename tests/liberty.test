@@ -161,6 +161,69 @@ test liberty-interpolate-5 {the first entry of each index is inside, and just be
         [catch {::harc::liberty::interpolate $table 0.0186 0.00099}]
 } -result {0.140386 1 {liberty: slew 0.01859 lies outside the index 0.0186 to 0.3294} 1}
 
+# two characterisations compared
+
+proc ::liberty_test::compared {changes {share 0.005}} {
+    set channel [open [case compare.lib]]
+    set text [read $channel]
+    close $channel
+    set reference [::harc::liberty::parse $text reference.lib]
+    set candidate [::harc::liberty::parse [string map $changes $text] candidate.lib]
+    return [::harc::liberty::compare $reference $candidate $share 1e-12]
+}
+
+proc ::liberty_test::outside {changes} {
+    lmap point [dict get [compared $changes] outside] {lrange $point 3 4}
+}
+
+test liberty-compare-1 {equal libraries differ nowhere} -body {
+    set result [::liberty_test::compared {}]
+    list [dict get $result outside] [dict get $result unmatched] [lindex [dict get $result largest time absolute] 0]
+} -result {{} {} 0.0}
+
+# at 0.4 ns, 0.5 % is 2 ps, above the 1 ps floor
+test liberty-compare-2 {a delay 0.5 % off passes, and just past it fails} -body {
+    list [::liberty_test::outside {0.400 0.4019}] [::liberty_test::outside {0.400 0.4021}] \
+        [::liberty_test::outside {0.400 0.3979}]
+} -result {{} {{0.4 0.4021}} {{0.4 0.3979}}}
+
+# at 0.1 ns, 0.5 % is 0.5 ps, below the 1 ps floor
+test liberty-compare-3 {a short delay may differ by 1 ps, and just past it fails} -body {
+    list [::liberty_test::outside {0.100 0.1009}] [::liberty_test::outside {0.100 0.1011}]
+} -result {{} {{0.1 0.1011}}}
+
+test liberty-compare-4 {an energy has no floor: 0.4 % passes, 0.6 % fails} -body {
+    list [::liberty_test::outside {0.010 0.01004}] [::liberty_test::outside {0.010 0.01006}] \
+        [::liberty_test::outside {"0.002, -0.001" "0.002, -0.001006"}]
+} -result {{} {{0.01 0.01006}} {{-0.001 -0.001006}}}
+
+test liberty-compare-5 {the largest difference wins, in either order} -body {
+    lmap changes {{0.200 0.2005 0.300 0.3009} {0.200 0.2009 0.300 0.3005}} {
+        lassign [dict get [::liberty_test::compared $changes] largest time absolute] amount point
+        list [format %.4f $amount] [lrange $point 1 2]
+    }
+} -result {{0.0009 {0.0966 0.001}} {0.0009 {0.0186 0.0234}}}
+
+test liberty-compare-6 {the largest share wins, in either order} -body {
+    lmap changes {{0.020 0.0201 0.030 0.0303} {0.020 0.0202 0.030 0.03015}} {
+        lassign [dict get [::liberty_test::compared $changes 0.1] largest energy relative] amount point
+        list [format %.3f $amount] [lrange $point 1 2]
+    }
+} -result {{0.010 {0.0966 0.001}} {0.010 {0.0186 0.0234}}}
+
+test liberty-compare-7 {a table or a point that only one library holds is named} -body {
+    set result [::liberty_test::compared {cell_rise cell_fall {"0.001, 0.0234"} {"0.001, 0.0122"}}]
+    lmap item [dict get $result unmatched] {lindex $item end}
+} -result {{only in the reference} {slew 0.0186 load 0.0234 only in the reference} {slew 0.0966 load 0.0234 only in the reference} {slew 0.0186 load 0.0122 only in the candidate} {slew 0.0966 load 0.0122 only in the candidate} {only in the candidate}}
+
+test liberty-compare-8 {a garbled value fails} -body {
+    ::liberty_test::compared {0.300 0.3o0}
+} -returnCodes error -result {liberty: values of cell_rise hold '0.3o0'}
+
+test liberty-compare-9 {libraries with no table in common fail} -body {
+    ::liberty_test::compared {T_X1 U_X1}
+} -returnCodes error -result {liberty: the two libraries have no table in common}
+
 # the Verilog model's state
 
 test liberty-udp-1 {the UDP rows hold exactly where the inputs differ} -body {

@@ -1,5 +1,4 @@
 namespace eval ::harc::characterise {
-    namespace import ::harc::describe::inputs ::harc::describe::vectors
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     variable corners {
@@ -8,22 +7,9 @@ namespace eval ::harc::characterise {
         fast_1p32V_m40C {process ff vdd 1.32 temp -40}
     }
 
-    # the kit cell whose tables give the index of every table here
-    variable reference sg13g2_inv_1
-
-    # time after an edge that leaves the output alone, as signoff's arcs
-    # check waits at least this long between the steps of a path
-    variable quiet 2e-9
-
-    # time after the ramp of an edge that switches the output; the output
-    # must be within settled of its rail when the next edge starts
-    variable settle {1e-9 + load * 2.5e4}
+    # the output must be within this share of VDD of its rail at the end
+    # of every move and of the leakage run
     variable settled 0.02
-
-    # the step bound keeps the 20 to 80 % time of the fastest output edges
-    # within about 1 % of a run with ten times finer steps
-    variable options "method=gear reltol=1e-3 trtol=0.15"
-    variable maxStep 10e-12
 
     # agreement that the index is refined for, as a share of signoff's
     # 5 % or 2 ps, so that its own runs may differ a little from these
@@ -34,519 +20,94 @@ namespace eval ::harc::characterise {
     # any corner; a bend found there adds the midpoint to the arc's index.
     variable checked {slew end load 0}
 
-    # active-low controls and the output value their low level forces
-    variable controls {RESET_B 0 SET_B 1}
-
-    variable mostWorkers 8
-    variable runs 0
-    variable busy 0.0
+    # ngspice runs and core-seconds of each cell and corner in the last run
+    variable spent {}
 }
 
-# kit conventions
-
-proc ::harc::characterise::kitLibrary {corner} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "characterise: PDK_ROOT is not set"
+foreach {part command} {util ::harc::write describe ::harc::describe::load spice ::harc::spice::run
+        kit ::harc::kit::conventions walk ::harc::walk::walk arcdeck ::harc::arcdeck::walk pool ::harc::pool::run} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [info script]] $part.tcl]
     }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
-        sg13g2_stdcell_$corner.lib]
 }
 
-proc ::harc::characterise::numbers {text what} {
-    set values [split [string map {" " ""} $text] ,]
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "characterise: $what holds '$value', which is not a number"
-        }
-    }
-    return $values
-}
+# arcs of a walk
 
-# Units, thresholds and slew derate are read from the library head and the
-# index from the reference cell's delay and power tables.
-proc ::harc::characterise::conventions {path} {
-    variable reference
-    if {[catch {open $path} channel]} {
-        error "characterise: cannot read the kit's Liberty $path"
-    }
-    set text [read $channel]
-    close $channel
-    set head [string range $text 0 [string first "cell (" $text]]
+# The arcs that a walk measures, as a dict of {pin output-edge} and the
+# indices of its measured moves, one for each side state. The arcs follow
+# the order of the inputs, the rise of each input first.
+proc ::harc::characterise::arcs {cell walk} {
     set found [dict create]
-
-    foreach key {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
-        if {![regexp -line "^\\s*$key\\s*:\\s*\"(\[^\"\]+)\"\\s*;" $head -> value]} {
-            error "characterise: $path has no $key"
-        }
-        dict set found $key $value
-    }
-    if {![regexp -line {^\s*capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*(\w+)\s*\)\s*;} $head -> size name]} {
-        error "characterise: $path has no capacitive_load_unit"
-    }
-    dict set found capacitive_load_unit [list $size $name]
-
-    foreach key {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library nom_process nom_temperature nom_voltage
-    } {
-        if {![regexp -line "^\\s*$key\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $head -> value]} {
-            error "characterise: $path has no $key"
-        }
-        dict set found $key $value
-    }
-
-    set start [string first "cell ($reference)" $text]
-    if {$start < 0} {
-        error "characterise: $path has no cell $reference"
-    }
-    set body [string range $text $start [expr {$start + 20000}]]
-    foreach {group key} {cell_rise delay rise_power power} {
-        set pattern [string map [list GROUP $group] \
-            {GROUP\s*\((\w+)\)\s*\{\s*index_1\s*\("([^"]+)"\);\s*index_2\s*\("([^"]+)"\);}]
-        if {![regexp $pattern $body -> template first second]} {
-            error "characterise: $reference in $path has no $group table"
-        }
-        dict set found $key [dict create template $template \
-            slews [numbers $first "index_1 of $reference $group"] \
-            loads [numbers $second "index_2 of $reference $group"]]
-    }
-    if {![regexp {power_lut_template\s*\((\w+)\)\s*\{\s*variable_1\s*:\s*input_transition_time\s*;\s*index_1\s*\("([^"]+)"\)} $head -> name slews]} {
-        error "characterise: $path has no one-axis power template"
-    }
-    dict set found passive [dict create template $name \
-        slews [numbers $slews "index_1 of $name"]]
-    if {[dict get $found delay slews] ne [dict get $found passive slews]} {
-        error "characterise: $path: the slews of $name differ from the delay tables'"
-    }
-    return $found
-}
-
-# a unit such as "1ns", "1pW" or {1 pf} in seconds, watts or farads
-proc ::harc::characterise::scale {unit} {
-    set unit [string tolower [join $unit ""]]
-    if {![regexp {^([0-9.]+)([munpf]?)(s|v|a|w|f|ohm)$} $unit -> size prefix kind]} {
-        error "characterise: unit '$unit' cannot be read"
-    }
-    set factor [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]
-    return [expr {$size * $factor}]
-}
-
-# arcs and paths
-
-proc ::harc::characterise::output {cell} {
-    set outputs {}
-    dict for {port kind} [dict get $cell ports] {
-        if {$kind eq "output"} {lappend outputs $port}
-    }
-    if {[llength $outputs] != 1} {
-        error "characterise: [dict get $cell name] has [llength $outputs] outputs, and one is handled"
-    }
-    set stated [lindex [dict get $cell nextstate] 0]
-    if {$stated ne [lindex $outputs 0]} {
-        error "characterise: [dict get $cell name]: nextstate names $stated, not the output [lindex $outputs 0]"
-    }
-    return $stated
-}
-
-# next value of the output from a vector (a list in input order) and the
-# stored value, which may be empty where it is not known
-proc ::harc::characterise::following {cell vector stored} {
-    output $cell
-    set found [lmap guess [expr {$stored eq "" ? {0 1} : [list $stored]}] {
-        ::harc::describe::following $cell $vector $guess
-    }]
-    return [expr {[lindex $found 0] == [lindex $found end] ? [lindex $found 0] : ""}]
-}
-
-
-# every state (vector and stored value) that a path from power-up reaches;
-# power-up is a vector that sets the output by itself
-proc ::harc::characterise::states {cell} {
-    set count [llength [inputs $cell]]
-    set reached {}
-    set queue {}
-    foreach vector [vectors $count] {
-        set value [following $cell $vector ""]
-        if {$value ne ""} {
-            lappend queue [list $vector $value]
-            lappend reached [list $vector $value]
-        }
-    }
-    while {[llength $queue]} {
-        set queue [lassign $queue state]
-        lassign $state vector stored
-        for {set at 0} {$at < $count} {incr at} {
-            set moved [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
-            set next [list $moved [following $cell $moved $stored]]
-            if {$next ni $reached} {
-                lappend reached $next
-                lappend queue $next
-            }
-        }
-    }
-    return [lsort $reached]
-}
-
-# shortest run of single-input moves from start (a state, or empty for
-# power-up) to the goal state; a list of the states after each move
-proc ::harc::characterise::route {cell start goal} {
-    set count [llength [inputs $cell]]
-    set queue {}
-    if {$start eq ""} {
-        foreach vector [vectors $count] {
-            set value [following $cell $vector ""]
-            if {$value ne ""} {
-                lappend queue [list [list $vector $value] [list [list $vector $value]]]
-            }
-        }
-    } else {
-        lappend queue [list $start [list $start]]
-    }
-    set seen {}
-    while {[llength $queue]} {
-        set queue [lassign $queue item]
-        lassign $item state path
-        if {$state eq $goal} {
-            return $path
-        }
-        if {$state in $seen} continue
-        lappend seen $state
-        lassign $state vector stored
-        for {set at 0} {$at < $count} {incr at} {
-            set moved [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
-            set next [list $moved [following $cell $moved $stored]]
-            lappend queue [list $next [linsert $path end $next]]
-        }
-    }
-    error "characterise: [dict get $cell name]: no path reaches $goal"
-}
-
-# every reachable state in which the pin moving to edge moves the output,
-# as {vector before, in input order} and the output after
-proc ::harc::characterise::flips {cell pin edge} {
-    set at [lsearch -exact [inputs $cell] $pin]
-    set found {}
-    foreach state [states $cell] {
-        lassign $state vector stored
-        if {[lindex $vector $at] != 1 - $edge} continue
-        set next [following $cell [lreplace $vector $at $at $edge] $stored]
-        if {$next ne "" && $next != $stored} {
-            lappend found [list $vector $next]
-        }
-    }
-    return $found
-}
-
-# states of the other inputs in which the pin moving to edge moves the
-# output, each as {vector before, in input order}
-proc ::harc::characterise::sides {cell pin edge} {
-    return [lsort -unique [lmap flip [flips $cell $pin $edge] {lindex $flip 0}]]
-}
-
-# the output edge that the pin moving to edge gives; empty where it never
-# moves the output, and an error where it moves it both ways
-proc ::harc::characterise::outputEdge {cell pin edge} {
-    set found [lsort -unique [lmap flip [flips $cell $pin $edge] {lindex $flip 1}]]
-    if {[llength $found] > 1} {
-        error "characterise: [dict get $cell name]: $pin moving to $edge moves the output both ways, and non-unate pins are not handled"
-    }
-    return [lindex $found 0]
-}
-
-# Control pins follow the kit's names: RESET_B low must force the output
-# to 0 and SET_B low to 1, whatever the other inputs and the stored value.
-# Their forcing edge is a clear or preset arc, the other edge a release.
-proc ::harc::characterise::control {cell pin} {
-    variable controls
-    if {![dict exists $controls $pin]} {
-        return ""
-    }
-    set forced [dict get $controls $pin]
-    set names [inputs $cell]
-    set at [lsearch -exact $names $pin]
-    foreach vector [vectors [llength $names]] {
-        if {[lindex $vector $at] != 0} continue
-        foreach stored {0 1} {
-            if {[following $cell $vector $stored] ne $forced} {
-                error "characterise: [dict get $cell name]: $pin low does not force the output to $forced at [join $vector {}] with $stored stored"
-            }
-        }
-    }
-    return $forced
-}
-
-# timing type and sense of the arc from pin moving to edge
-proc ::harc::characterise::arcKind {cell pin edge} {
-    set output [outputEdge $cell $pin $edge]
-    if {$output eq ""} {
-        error "characterise: [dict get $cell name]: $pin moving to $edge never moves the output"
-    }
-    set sense [expr {$output == $edge ? "positive_unate" : "negative_unate"}]
-    set forced [control $cell $pin]
-    set type combinational
-    if {$forced ne "" && $edge == 0} {
-        set type [expr {$forced ? "preset" : "clear"}]
-    }
-    return [dict create output $output sense $sense type $type]
-}
-
-# a Liberty condition on the other inputs that holds in exactly the given
-# vectors, or 1 where they are every state those inputs can take
-proc ::harc::characterise::condition {cell pin vectors} {
-    set names [inputs $cell]
-    set at [lsearch -exact $names $pin]
-    set others [lreplace $names $at $at]
-    set terms {}
-    foreach vector $vectors {
-        set term {}
-        foreach name $others level [lreplace $vector $at $at] {
-            lappend term [expr {$level ? $name : "!$name"}]
-        }
-        lappend terms [join $term &]
-    }
-    set terms [lsort -unique $terms]
-    if {[llength $terms] == 2 ** [llength $others]} {
-        return 1
-    }
-    if {[llength $terms] == 1} {
-        return [lindex $terms 0]
-    }
-    return [join [lmap term $terms {string cat ( $term )}] |]
-}
-
-# One case for each pin and side state: power-up, the moves to the side
-# state of the pin's rise, its rise, the moves to the side state of its fall
-# and its fall. A pin with several side states for an edge gets a case for
-# each; the first is the pin's main case and the table of an arc takes the
-# slowest of its cases. A pin that only one edge of moves the output is
-# moved back at the end, so that both of its edges give a capacitance.
-proc ::harc::characterise::cases {cell} {
-    set names [inputs $cell]
-    set found {}
-    foreach pin $names {
-        set at [lsearch -exact $names $pin]
-        set rises [sides $cell $pin 1]
-        set falls [sides $cell $pin 0]
-        set count [expr {max([llength $rises], [llength $falls])}]
-        if {!$count} {
-            error "characterise: [dict get $cell name]: $pin never moves the output"
-        }
-        for {set index 0} {$index < $count} {incr index} {
-            set path {}
-            set state ""
-            set measured {}
-            foreach edge {1 0} list [list $rises $falls] {
-                if {![llength $list]} continue
-                set vector [lindex $list [expr {$index % [llength $list]}]]
-                set output [outputEdge $cell $pin $edge]
-                set start [list $vector [expr {1 - $output}]]
-                set path [concat [lrange $path 0 end-1] [route $cell $state $start]]
-                set state [list [lreplace $vector $at $at $edge] $output]
-                lappend path $state
-                lappend measured [expr {[llength $path] - 2}]
-            }
-            set edges {}
-            foreach before [lrange $path 0 end-1] after [lrange $path 1 end] {
-                if {[lindex $before 0 $at] != [lindex $after 0 $at]} {
-                    lappend edges [lindex $after 0 $at]
+    foreach pin [::harc::describe::inputs $cell] {
+        foreach edge {1 0} {
+            set index 0
+            foreach move [dict get $walk moves] {
+                if {[dict get $move measured] && [dict get $move pin] eq $pin && [dict get $move edge] == $edge} {
+                    dict lappend found [list $pin [dict get $move output]] $index
                 }
+                incr index
             }
-            if {[llength [lsort -unique $edges]] < 2} {
-                lassign [lindex $path end] vector stored
-                set back [lreplace $vector $at $at [expr {1 - [lindex $vector $at]}]]
-                lappend path [list $back [following $cell $back $stored]]
-            }
-            lappend found [dict create pin $pin path $path main [expr {$index == 0}] \
-                moves [moves $cell $path $measured] \
-                when [dict create 1 [condition $cell $pin $rises] 0 [condition $cell $pin $falls]]]
         }
     }
     return $found
 }
 
-# each step of a path moves one input; output is the edge of the output
-# where the move switches it
-proc ::harc::characterise::moves {cell path measured} {
-    set names [inputs $cell]
-    set found {}
-    set index 0
-    foreach before [lrange $path 0 end-1] after [lrange $path 1 end] {
-        lassign $before old stored
-        lassign $after new next
-        set changed [lmap name $names a $old b $new {expr {$a != $b ? $name : [continue]}}]
-        if {[llength $changed] != 1} {
-            error "characterise: [dict get $cell name]: step $index of the path moves [llength $changed] inputs"
-        }
-        set name [lindex $changed 0]
-        set at [lsearch -exact $names $name]
-        lappend found [dict create pin $name edge [lindex $new $at] before $old stored $stored \
-            switches [expr {$stored != $next}] output [expr {$stored != $next ? $next : ""}] \
-            measured [expr {$index in $measured}] side [condition $cell $name [list $old]]]
-        incr index
-    }
-    return $found
+proc ::harc::characterise::arcName {move output} {
+    set edges {0 fall 1 rise}
+    return "[dict get $move pin] [dict get $edges [dict get $move edge]] to $output\
+        [dict get $edges [dict get $move output]] with [dict get $move side]"
 }
 
-# decks
+# measures of one run
 
-proc ::harc::characterise::ports {netlist name} {
-    if {[catch {open $netlist} channel]} {
-        error "characterise: cannot read the extracted netlist $netlist"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
-        error "characterise: $netlist has no .subckt $name"
-    }
-    return [string trim $ports]
-}
-
-proc ::harc::characterise::node {port} {
-    return [string tolower $port]
-}
-
-proc ::harc::characterise::deck {cell case corner kit netlist} {
-    variable corners
-    variable quiet
-    variable settle
-    variable options
-    variable maxStep
-    set name [dict get $cell name]
-    set setting [dict get $corners $corner]
-    set vdd [dict get $setting vdd]
-    set output [node [output $cell]]
-    set pin [dict get $case pin]
-    set moves [dict get $case moves]
-    set span [expr {([dict get $kit slew_upper_threshold_pct_rise] \
-        - [dict get $kit slew_lower_threshold_pct_rise]) / 100.0}]
-    set derate [dict get $kit slew_derate_from_library]
-
-    set lines [list "$name arcs of $pin at $corner" \
-        [::harc::spice::models [dict get $setting process]] \
-        ".include $netlist" \
-        ".temp [dict get $setting temp]" \
-        ".option $options" \
-        ".param vdd=$vdd slew=1e-10 load=1e-15" \
-        ".param ramp={slew * $derate / $span} settle={$settle} quiet=$quiet" \
-        ".param t0=1e-10"]
-
-    # schedule
-    set index 0
-    foreach move $moves {
-        set wait [expr {[dict get $move switches] ? "settle" : "quiet"}]
-        lappend lines ".param t[expr {$index + 1}]={t$index+ramp+$wait}"
-        incr index
-    }
-    set last $index
-
-    # sources
-    set ports [ports $netlist $name]
-    set supplies {}
-    foreach port $ports {
-        set kind [dict get [dict get $cell ports] $port]
-        if {$kind eq "power"} {
-            lappend lines "V[node $port] [node $port] 0 {vdd}"
-            lappend supplies $port
-        } elseif {$kind eq "ground"} {
-            lappend lines "V[node $port] [node $port] 0 0"
-        }
-    }
-    if {[llength $supplies] != 1} {
-        error "characterise: $name has [llength $supplies] power ports, and one is handled"
-    }
-    set supply [node [lindex $supplies 0]]
-    set first [lindex [dict get $case path] 0 0]
-    foreach input [inputs $cell] level $first {
-        set points [list 0 [expr {$level ? "{vdd}" : 0}]]
-        set index 0
-        foreach move $moves {
-            if {[dict get $move pin] eq $input} {
-                set from [expr {[dict get $move edge] ? 0 : "{vdd}"}]
-                set to [expr {[dict get $move edge] ? "{vdd}" : 0}]
-                lappend points "{t$index}" $from "{t$index+ramp}" $to
-            }
-            incr index
-        }
-        lappend lines "V[node $input] [node $input] 0 PWL([join $points])"
-    }
-    lappend lines "Xdut [join [lmap port $ports {node $port}]] $name" \
-        "Cload $output 0 {load}" \
-        ".tran 1p {t$last+10p} 0 $maxStep"
-
-    # measures
-    set lines [concat $lines [measures $moves $kit $output $supply]]
-    lappend lines ".end"
-    return "[join $lines \n]\n"
-}
-
-proc ::harc::characterise::measures {moves kit output supply} {
-    set lines {}
-    set index 0
-    foreach move $moves {
-        set next [expr {$index + 1}]
-        set pin [node [dict get $move pin]]
-        if {[dict get $move measured]} {
-            set word [expr {[dict get $move edge] ? "rise" : "fall"}]
-            set outWord [expr {[dict get $move output] ? "rise" : "fall"}]
-            set way [string toupper $word]
-            set outWay [string toupper $outWord]
-            set input [expr {[dict get $kit input_threshold_pct_$word] / 100.0}]
-            set middle [expr {[dict get $kit output_threshold_pct_$outWord] / 100.0}]
-            set lower [expr {[dict get $kit slew_lower_threshold_pct_$outWord] / 100.0}]
-            set upper [expr {[dict get $kit slew_upper_threshold_pct_$outWord] / 100.0}]
-            set from [expr {[dict get $move output] ? $lower : $upper}]
-            set to [expr {[dict get $move output] ? $upper : $lower}]
-            lappend lines \
-                ".meas tran delay$index TRIG v($pin) VAL={vdd*$input} TD={t$index} $way=1 TARG v($output) VAL={vdd*$middle} TD={t$index} $outWay=1" \
-                ".meas tran slew$index TRIG v($output) VAL={vdd*$from} TD={t$index} $outWay=1 TARG v($output) VAL={vdd*$to} TD={t$index} $outWay=1"
-        }
-        lappend lines \
-            ".meas tran supply$index INTEG i(v$supply) FROM={t$index} TO={t$next}" \
-            ".meas tran charge$index INTEG i(v$pin) FROM={t$index} TO={t$next}" \
-            ".meas tran final$index FIND v($output) AT={t$next}" \
-            ".meas tran window$index PARAM='t$next-t$index'"
-        incr index
-    }
-    lappend lines ".meas tran initial FIND v($output) AT={t0}"
-    return $lines
-}
-
-proc ::harc::characterise::required {moves} {
-    set names initial
-    set index 0
-    foreach move $moves {
-        if {[dict get $move measured]} {
-            lappend names delay$index slew$index
-        }
-        lappend names supply$index charge$index final$index window$index
-        incr index
-    }
-    return $names
-}
-
-# measures of one run, as a list with a dict for each move
-
-# The output must start and end each window within settled of the rail
-# that the function gives, so that a window too short for a heavy load or a
-# state that the cell loses fails here instead of giving a wrong figure.
-proc ::harc::characterise::digest {measures moves path vdd derate} {
+# Every move needs its own measures, and a missing one fails the arc or
+# move that it belongs to, never the point as a whole. The output must start
+# and end each window within settled of the rail that the function gives,
+# so that a window too short for a heavy load or a state that the cell loses
+# fails here instead of giving a wrong figure. failure is ngspice's message
+# for a run that it reported as failed.
+proc ::harc::characterise::digest {measures walk output vdd derate {failure ""}} {
     variable settled
-    foreach key [required $moves] {
-        if {![dict exists $measures $key]} {
-            error "characterise: measure $key is missing"
+    set moves [dict get $walk moves]
+    set path [dict get $walk path]
+    set problems {}
+    set index 0
+    foreach move $moves {
+        set missing {}
+        foreach key [::harc::arcdeck::required $move $index] {
+            if {![dict exists $measures $key]} {
+                lappend missing $key
+            } elseif {![::harc::spice::isNumber [dict get $measures $key]]} {
+                lappend problems "measure $key is '[dict get $measures $key]', which is not a number"
+            }
         }
-        set value [dict get $measures $key]
-        if {![string is double -strict $value]} {
-            error "characterise: measure $key is '$value', which is not a number"
+        if {[llength $missing]} {
+            if {[dict get $move measured]} {
+                set what "arc [arcName $move $output] (move $index)"
+            } else {
+                set what "move $index ([dict get $move pin] to [dict get $move edge])"
+            }
+            lappend problems "$what has no measure [join $missing {, }]"
         }
+        incr index
     }
+    if {[llength $problems]} {
+        if {[llength $problems] > 8} {
+            set problems [linsert [lrange $problems 0 7] end "and [expr {[llength $problems] - 8}] more"]
+        }
+        if {$failure ne ""} {
+            lappend problems $failure
+        }
+        error [join $problems "\n  "]
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+
     set expected [lindex $path 0 1]
     set initial [dict get $measures initial]
     if {abs($initial - $expected * $vdd) > $settled * $vdd} {
-        error "characterise: the output starts at $initial V, not at [format %g [expr {$expected * $vdd}]] V"
+        error "the output starts at $initial V, not at [format %g [expr {$expected * $vdd}]] V"
     }
     set found {}
     set index 0
@@ -557,14 +118,14 @@ proc ::harc::characterise::digest {measures moves path vdd derate} {
         set level [lindex $path [expr {$index + 1}] 1]
         set volts [dict get $measures final$index]
         if {abs($volts - $level * $vdd) > $settled * $vdd} {
-            error "characterise: after move $index ([dict get $move pin] to [dict get $move edge])\
+            error "after move $index ([dict get $move pin] to [dict get $move edge])\
                 the output is at $volts V, not within [format %g [expr {100 * $settled}]] % of [format %g [expr {$level * $vdd}]] V"
         }
         set item [dict create energy $energy charge $charge window $window]
         if {[dict get $move measured]} {
             set slew [expr {[dict get $measures slew$index] / $derate}]
             if {$slew <= 0} {
-                error "characterise: move $index gives a slew of $slew s"
+                error "arc [arcName $move $output] (move $index) gives a slew of $slew s"
             }
             dict set item delay [dict get $measures delay$index]
             dict set item slew $slew
@@ -573,136 +134,6 @@ proc ::harc::characterise::digest {measures moves path vdd derate} {
         incr index
     }
     return $found
-}
-
-# pool
-
-proc ::harc::characterise::workers {} {
-    variable mostWorkers
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        set count 1
-    }
-    return [expr {min($count, $mostWorkers)}]
-}
-
-# Each task is a dict with deck, runs and require (batched, with alterparam
-# and reset), deck and require alone (one run), or call and source (a
-# command run after sourcing the files, given -dir and returning a dict
-# that counts its ngspice runs in runs). Tasks go to a bounded
-# pool of child tclsh processes, each with its own run folder and one
-# ngspice process at a time. The result holds, for each task, its runs'
-# measures; any failed run fails the whole call.
-proc ::harc::characterise::pool {tasks folder {count ""}} {
-    variable root
-    variable runs
-    variable busy
-    if {$count eq ""} {
-        set count [workers]
-    }
-    ::harc::spice::checkEnvironment
-    set state [namespace current]::poolState
-    upvar #0 $state pool
-    array unset pool
-    array set pool [list next 0 running 0 done 0 failures {} freed {} event 0]
-    set results [lrepeat [llength $tasks] {}]
-    set free {}
-    for {set slot 1} {$slot <= $count} {incr slot} {
-        lappend free $slot
-    }
-
-    set spice [file join $root tcl harc spice.tcl]
-    while {$pool(done) < [llength $tasks]} {
-        while {$pool(next) < [llength $tasks] && [llength $free] && ![llength $pool(failures)]} {
-            set free [lassign $free slot]
-            set index $pool(next)
-            incr pool(next)
-            set task [lindex $tasks $index]
-            set dir [file join $folder worker-$slot]
-            set script [list source $spice]
-            if {[dict exists $task call]} {
-                foreach part [dict get $task source] {
-                    append script \n [list source $part]
-                }
-                append script \n [list set work [concat [dict get $task call] [list -dir $dir]]]
-            } elseif {[dict exists $task runs]} {
-                append script \n [list set work [list ::harc::spice::batch [dict get $task deck] \
-                    [dict get $task runs] -dir $dir -require [dict get $task require]]]
-            } else {
-                append script \n [list set work [list ::harc::spice::run [dict get $task deck] \
-                    -dir $dir -require [dict get $task require]]]
-            }
-            append script \n {
-                set started [clock milliseconds]
-                if {[catch $work result]} {
-                    puts [list failed $result]
-                    exit 1
-                }
-                puts [list done [expr {[clock milliseconds] - $started}] $result]
-            }
-            set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
-            set pool(output,$channel) ""
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list [namespace current]::collect $channel $index $slot]
-            incr pool(running)
-        }
-        if {$pool(running) == 0} break
-        vwait ${state}(event)
-        foreach slot $pool(freed) {
-            lappend free $slot
-        }
-        set pool(freed) {}
-    }
-
-    if {[llength $pool(failures)]} {
-        set messages [lrange $pool(failures) 0 5]
-        error "characterise: [llength $pool(failures)] ngspice tasks failed:\n[join $messages \n]"
-    }
-    for {set index 0} {$index < [llength $tasks]} {incr index} {
-        lassign $pool(result,$index) elapsed outcome
-        set busy [expr {$busy + $elapsed / 1000.0}]
-        set task [lindex $tasks $index]
-        if {[dict exists $task call]} {
-            incr runs [dict get $outcome runs]
-            lset results $index $outcome
-        } elseif {[dict exists $task runs]} {
-            incr runs [llength [dict get $task runs]]
-            set number 0
-            set measures {}
-            foreach item $outcome {
-                incr number
-                lassign $item status value
-                if {$status ne "ok"} {
-                    error "characterise: run $number of [dict get $task deck] failed: $value"
-                }
-                lappend measures $value
-            }
-            lset results $index $measures
-        } else {
-            incr runs
-            lset results $index [list $outcome]
-        }
-    }
-    array unset pool
-    return $results
-}
-
-proc ::harc::characterise::collect {channel index slot} {
-    upvar #0 [namespace current]::poolState pool
-    append pool(output,$channel) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    set text [string trim $pool(output,$channel)]
-    unset pool(output,$channel)
-    if {!$failed && [string is list $text] && [llength $text] == 3 && [lindex $text 0] eq "done"} {
-        set pool(result,$index) [lrange $text 1 2]
-    } else {
-        lappend pool(failures) "task $index: $text"
-    }
-    incr pool(running) -1
-    incr pool(done)
-    lappend pool(freed) $slot
-    set pool(event) 1
 }
 
 # tables
@@ -727,7 +158,7 @@ proc ::harc::characterise::slowest {values} {
     }
     set best ""
     dict for {state value} $values {
-        if {![string is double -strict $value]} {
+        if {![::harc::spice::isNumber $value]} {
             error "characterise: state $state has the value '$value', which is not a number"
         }
         if {$best eq "" || $value > [lindex $best 1]} {
@@ -735,6 +166,16 @@ proc ::harc::characterise::slowest {values} {
         }
     }
     return $best
+}
+
+# the item of an arc's slowest move at one point of a walk's results
+proc ::harc::characterise::slowestItem {points key indices} {
+    set values {}
+    foreach index $indices {
+        dict set values $index [dict get [lindex [dict get $points $key] $index] delay]
+    }
+    set index [lindex [slowest $values] 0]
+    return [list $index [lindex [dict get $points $key] $index]]
 }
 
 # A table from points, a dict of {slew load} and value, over the index;
@@ -749,7 +190,7 @@ proc ::harc::characterise::table {points slews loads what} {
                 error "characterise: $what has no value at slew $slew, load $load"
             }
             set value [dict get $points $key]
-            if {![string is double -strict $value]} {
+            if {![::harc::spice::isNumber $value]} {
                 error "characterise: $what at slew $slew, load $load is '$value', which is not a number"
             }
             lappend row $value
@@ -820,7 +261,38 @@ proc ::harc::characterise::merge {index extra} {
     return [lsort -real -unique [concat $index $extra]]
 }
 
-# characterisation
+# the grid in index units: every slew and load, and with middles also the
+# checked midpoints of each axis
+proc ::harc::characterise::grid {slews loads middles} {
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    if {$middles} {
+        set middle [checkedMiddle $slews slew]
+        foreach load $loads {
+            lappend points [list $middle $load]
+        }
+        set middle [checkedMiddle $loads load]
+        foreach slew $slews {
+            lappend points [list $slew $middle]
+        }
+    }
+    return $points
+}
+
+proc ::harc::characterise::runsAt {points timeUnit loadUnit} {
+    return [lmap point $points {
+        lassign $point slew load
+        list [key $slew $load] [dict create \
+            slew [format %.6g [expr {$slew * $timeUnit}]] \
+            load [format %.6g [expr {$load * $loadUnit}]]]
+    }]
+}
+
+# runs
 
 # each characterising process has its own folder, so that two of them
 # (make -j runs lib and baseline together) never share a worker folder
@@ -844,19 +316,15 @@ proc ::harc::characterise::chunks {runs count} {
     return $found
 }
 
-proc ::harc::characterise::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Runs every job, a list of dicts with deck, moves, path, vdd, derate and
-# runs (a list of {key parameters}), and every single run (dicts with deck
-# and require) in one pool. The result has, for each job, a dict of key and
-# the digested moves, and then the measures of each single run.
+# Runs every job, a dict with corner, cell, deck, walk, output, vdd, derate
+# and runs (a list of {key parameters}), and every single run (dicts with
+# corner, cell, deck and require) in one pool. The result has, for each
+# job, a dict of key and the digested moves, and then the measures of each
+# single run. The runs and core-seconds of each cell and corner are added
+# to spent.
 proc ::harc::characterise::simulate {jobs {singles {}}} {
-    set workers [workers]
+    variable spent
+    set workers [::harc::pool::workers]
     set total 0
     foreach job $jobs {
         incr total [llength [dict get $job runs]]
@@ -869,32 +337,48 @@ proc ::harc::characterise::simulate {jobs {singles {}}} {
         set count [expr {([llength [dict get $job runs]] + $size - 1) / $size}]
         foreach chunk [chunks [dict get $job runs] $count] {
             lappend tasks [dict create deck [dict get $job deck] \
-                runs [lmap run $chunk {lindex $run 1}] \
-                require [required [dict get $job moves]]]
+                runs [lmap run $chunk {lindex $run 1}] require {}]
             lappend owners [list $number [lmap run $chunk {lindex $run 0}]]
         }
         incr number
     }
-    set results [pool [concat $tasks $singles] [folder] $workers]
-    set alone [lrange $results [llength $tasks] end]
+    set results [::harc::pool::run [concat $tasks [lmap single $singles {dict filter $single key deck require}]] \
+        [folder] $workers]
+
+    foreach owner [concat [lmap item $owners {lindex $jobs [lindex $item 0]}] $singles] \
+            figures $::harc::pool::spent {
+        set who [list [dict get $owner corner] [dict get $owner cell]]
+        lassign [expr {[dict exists $spent $who] ? [dict get $spent $who] : {0 0.0}}] runs seconds
+        dict set spent $who [list [expr {$runs + [lindex $figures 0]}] [expr {$seconds + [lindex $figures 1]}]]
+    }
 
     set found [lrepeat [llength $jobs] {}]
-    foreach owner $owners measures [lrange $results 0 [llength $tasks]-1] {
+    foreach owner $owners items [lrange $results 0 [llength $tasks]-1] {
         lassign $owner number keys
         set job [lindex $jobs $number]
         set points [lindex $found $number]
-        foreach key $keys item $measures {
+        foreach key $keys item $items {
+            lassign $item status value partial
+            if {$status eq "ok"} {
+                set measures $value
+                set failure ""
+            } else {
+                set measures $partial
+                set failure $value
+            }
             if {[catch {
-                digest $item [dict get $job moves] [dict get $job path] \
-                    [dict get $job vdd] [dict get $job derate]
+                digest $measures [dict get $job walk] [dict get $job output] \
+                    [dict get $job vdd] [dict get $job derate] $failure
             } digested]} {
-                error "characterise: [dict get $job deck] at slew and load $key: $digested"
+                lassign $key slew load
+                error "characterise: [dict get $job cell] at [dict get $job corner], slew $slew, load $load\
+                    ([dict get $job deck]):\n  $digested"
             }
             dict set points $key $digested
         }
         lset found $number $points
     }
-    return [list $found [lmap measures $alone {lindex $measures 0}]]
+    return [list $found [lmap measures [lrange $results [llength $tasks] end] {lindex $measures 0}]]
 }
 
 # a cell's description and extracted netlist, or those given for a
@@ -910,41 +394,11 @@ proc ::harc::characterise::origin {name given what} {
     return [file join $root build extracted $name.spice]
 }
 
-# the grid of a case in index units: every slew and load, and for a main
-# case also the checked midpoints of each axis
-proc ::harc::characterise::grid {slews loads main} {
-    set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            lappend points [list $slew $load]
-        }
-    }
-    if {$main} {
-        set middle [checkedMiddle $slews slew]
-        foreach load $loads {
-            lappend points [list $middle $load]
-        }
-        set middle [checkedMiddle $loads load]
-        foreach slew $slews {
-            lappend points [list $slew $middle]
-        }
-    }
-    return $points
-}
-
-proc ::harc::characterise::runsAt {points timeUnit loadUnit} {
-    return [lmap point $points {
-        lassign $point slew load
-        list [key $slew $load] [dict create \
-            slew [format %.6g [expr {$slew * $timeUnit}]] \
-            load [format %.6g [expr {$load * $loadUnit}]]]
-    }]
-}
-
 # Planned ngspice runs of characterising the named cells at the given
-# corners (default all three), from their cases and the kit's index: each
-# case at most its grid and the points that the bends of its arcs can add
-# (one midpoint of each axis), and one leakage run for each cell.
+# corners (default all three): at each corner one walk for each point of
+# the kit's grid with the checked midpoints of each axis and their crossing,
+# and one leakage run. The description is read, so that a cell that has no
+# walk fails here.
 proc ::harc::characterise::planned {names {only ""} {given {}}} {
     variable corners
     set selected [expr {$only eq "" ? [dict keys $corners] : $only}]
@@ -953,13 +407,11 @@ proc ::harc::characterise::planned {names {only ""} {given {}}} {
         if {![dict exists $corners $corner]} {
             error "characterise: unknown corner '$corner', expected one of [join [dict keys $corners] {, }]"
         }
-        set kit [conventions [kitLibrary $corner]]
-        set slews [dict get $kit delay slews]
-        set loads [dict get $kit delay loads]
-        set most [expr {([llength $slews] + 1) * ([llength $loads] + 1)}]
+        set kit [::harc::kit::conventions [::harc::kit::library $corner]]
+        set most [expr {([llength [dict get $kit delay slews]] + 1) * ([llength [dict get $kit delay loads]] + 1)}]
         foreach name $names {
-            set cell [origin $name $given cell]
-            incr total [expr {[llength [cases $cell]] * $most + 1}]
+            ::harc::walk::walk [origin $name $given cell]
+            incr total [expr {$most + 1}]
         }
     }
     return $total
@@ -969,8 +421,9 @@ proc ::harc::characterise::planned {names {only ""} {given {}}} {
 # {conventions, cells}, with each cell's timing, power and leakage.
 proc ::harc::characterise::run {names {only ""} {given {}}} {
     variable corners
-    variable root
+    variable spent
     set selected [expr {$only eq "" ? [dict keys $corners] : $only}]
+    set spent {}
     file delete -force [folder]
     set jobs {}
     set leakageTasks {}
@@ -979,71 +432,57 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
         if {![dict exists $corners $corner]} {
             error "characterise: unknown corner '$corner', expected one of [join [dict keys $corners] {, }]"
         }
-        set kit [conventions [kitLibrary $corner]]
+        set kit [::harc::kit::conventions [::harc::kit::library $corner]]
         set setting [dict get $corners $corner]
         if {abs([dict get $kit nom_voltage] - [dict get $setting vdd]) > 1e-6
                 || abs([dict get $kit nom_temperature] - [dict get $setting temp]) > 1e-6} {
             error "characterise: the kit's $corner Liberty is at [dict get $kit nom_voltage] V,\
                 [dict get $kit nom_temperature] C, not at the corner's"
         }
-        dict set context $corner kit $kit
-        set timeUnit [scale [dict get $kit time_unit]]
-        set loadUnit [scale [dict get $kit capacitive_load_unit]]
-        set slews [dict get $kit delay slews]
-        set loads [dict get $kit delay loads]
+        dict set context $corner $kit
+        set timeUnit [::harc::kit::scale [dict get $kit time_unit]]
+        set loadUnit [::harc::kit::scale [dict get $kit capacitive_load_unit]]
         foreach name $names {
             set cell [origin $name $given cell]
             set netlist [origin $name $given netlist]
-            set number 0
-            foreach case [cases $cell] {
-                set deck [file join [folder] decks $corner $name-[dict get $case pin]-[incr number].cir]
-                write $deck [deck $cell $case $corner $kit $netlist]
-                lappend jobs [dict create corner $corner cell $name case $case deck $deck \
-                    moves [dict get $case moves] path [dict get $case path] \
-                    vdd [dict get $setting vdd] derate [dict get $kit slew_derate_from_library] \
-                    runs [runsAt [grid $slews $loads [dict get $case main]] $timeUnit $loadUnit]]
-            }
+            set walk [::harc::walk::walk $cell]
+            set deck [file join [folder] decks $corner $name.cir]
+            ::harc::write $deck [::harc::arcdeck::walk $cell $walk $corner $setting $kit $netlist]
+            lappend jobs [dict create corner $corner cell $name deck $deck walk $walk \
+                output [::harc::walk::output $cell] vdd [dict get $setting vdd] \
+                derate [dict get $kit slew_derate_from_library] \
+                runs [runsAt [grid [dict get $kit delay slews] [dict get $kit delay loads] 1] $timeUnit $loadUnit]]
+
             set deck [file join [folder] decks $corner $name-leakage.cir]
-            set leakage [leakageDeck $cell $corner $netlist]
-            write $deck [dict get $leakage text]
+            set leakage [::harc::arcdeck::leakage $cell $corner $setting $netlist]
+            ::harc::write $deck [dict get $leakage text]
             lappend leakageTasks [dict create corner $corner cell $name deck $deck \
                 require [dict get $leakage require] states [dict get $leakage states]]
         }
     }
 
     # grid, midpoints and leakage in one pool
-    lassign [simulate $jobs [lmap task $leakageTasks {dict filter $task key deck require}]] \
-        results leakageResults
+    lassign [simulate $jobs $leakageTasks] results leakageResults
 
-    # bends of each arc, from the midpoints of its main case
-    set extra {}
-    foreach job $jobs points $results {
-        if {![dict get $job case main]} continue
-        set kit [dict get $context [dict get $job corner] kit]
-        foreach edge {1 0} {
-            set move [measuredMove [dict get $job moves] $edge]
-            if {$move eq ""} continue
-            set edgePoints [dict map {key moves} $points {lindex $moves $move}]
-            set arc [list [dict get $job corner] [dict get $job cell] [dict get $job case pin] \
-                [dict get [lindex [dict get $job moves] $move] output]]
-            dict set extra $arc [bends $edgePoints [dict get $kit delay slews] [dict get $kit delay loads]]
-        }
-    }
-
-    # every case of an arc runs at the points its bends added
+    # bends of each arc's table, then the points they add
     set second {}
+    set extras {}
     set index 0
     foreach job $jobs points $results {
-        set kit [dict get $context [dict get $job corner] kit]
+        set kit [dict get $context [dict get $job corner]]
         set slews [dict get $kit delay slews]
         set loads [dict get $kit delay loads]
+        set added {}
         set moreSlews {}
         set moreLoads {}
-        foreach arc [arcsOf $job] {
-            lassign [dict get $extra $arc] arcSlews arcLoads
-            lappend moreSlews {*}$arcSlews
-            lappend moreLoads {*}$arcLoads
+        dict for {arc indices} [arcs [origin [dict get $job cell] $given cell] [dict get $job walk]] {
+            set arcPoints [dict map {key items} $points {lindex [slowestItem $points $key $indices] 1}]
+            set bent [bends $arcPoints $slews $loads]
+            dict set added $arc $bent
+            lappend moreSlews {*}[lindex $bent 0]
+            lappend moreLoads {*}[lindex $bent 1]
         }
+        lappend extras $added
         set wanted {}
         foreach point [concat \
                 [grid [lsort -real -unique $moreSlews] [merge $loads $moreLoads] 0] \
@@ -1054,8 +493,8 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
         }
         if {[llength $wanted]} {
             lappend second $index
-            dict set job runs [runsAt $wanted [scale [dict get $kit time_unit]] \
-                [scale [dict get $kit capacitive_load_unit]]]
+            dict set job runs [runsAt $wanted [::harc::kit::scale [dict get $kit time_unit]] \
+                [::harc::kit::scale [dict get $kit capacitive_load_unit]]]
             lset jobs $index $job
         }
         incr index
@@ -1070,85 +509,44 @@ proc ::harc::characterise::run {names {only ""} {given {}}} {
     # per corner and cell
     set data [dict create]
     foreach corner $selected {
-        dict set data $corner conventions [dict get $context $corner kit]
-        foreach name $names {
-            set cell [origin $name $given cell]
-            set owned {}
-            set extras {}
-            foreach job $jobs points $results {
-                if {[dict get $job corner] eq $corner && [dict get $job cell] eq $name} {
-                    lappend owned [list $job $points]
-                    foreach arc [arcsOf $job] {
-                        dict set extras [lrange $arc 2 3] [dict get $extra $arc]
-                    }
-                }
+        dict set data $corner conventions [dict get $context $corner]
+    }
+    foreach job $jobs points $results added $extras {
+        set corner [dict get $job corner]
+        set name [dict get $job cell]
+        foreach task $leakageTasks measures $leakageResults {
+            if {[dict get $task corner] eq $corner && [dict get $task cell] eq $name} {
+                set leakage [leakagePower $task $measures]
             }
-            foreach task $leakageTasks measures $leakageResults {
-                if {[dict get $task corner] eq $corner && [dict get $task cell] eq $name} {
-                    set leakage [leakagePower $task $measures]
-                }
-            }
-            dict set data $corner cells $name [describeCell $cell $owned $extras $leakage \
-                [dict get $context $corner kit]]
         }
+        dict set data $corner cells $name [describeCell [origin $name $given cell] $job $points $added \
+            $leakage [dict get $context $corner]]
     }
     return $data
 }
 
-# arcs that a job measures, each as {corner cell pin output-edge}
-proc ::harc::characterise::arcsOf {job} {
-    set found {}
-    foreach edge {1 0} {
-        set move [measuredMove [dict get $job moves] $edge]
-        if {$move eq ""} continue
-        lappend found [list [dict get $job corner] [dict get $job cell] [dict get $job case pin] \
-            [dict get [lindex [dict get $job moves] $move] output]]
-    }
-    return $found
-}
+# Liberty assembly
 
-proc ::harc::characterise::measuredMove {moves edge} {
-    set index 0
-    foreach move $moves {
-        if {[dict get $move measured] && [dict get $move edge] == $edge} {
-            return $index
-        }
-        incr index
-    }
-    return ""
-}
-
-# the cell's Liberty data from its digested runs at one corner; extras
-# holds the added slews and loads of each arc, keyed by pin and output edge
-
-proc ::harc::characterise::describeCell {cell owned extras leakage kit} {
-    set output [output $cell]
+# The cell's Liberty data from the digested runs of its walk at one corner;
+# added holds the slews and loads that the bends of each arc added.
+proc ::harc::characterise::describeCell {cell job points added leakage kit} {
+    set walk [dict get $job walk]
+    set moves [dict get $walk moves]
+    set path [dict get $walk path]
+    set output [dict get $job output]
+    set vdd [dict get $job vdd]
     set slews [dict get $kit delay slews]
     set loads [dict get $kit delay loads]
-    set vdd [dict get [lindex $owned 0 0] vdd]
-    set timeUnit [scale [dict get $kit time_unit]]
-    set loadUnit [scale [dict get $kit capacitive_load_unit]]
+    set timeUnit [::harc::kit::scale [dict get $kit time_unit]]
+    set loadUnit [::harc::kit::scale [dict get $kit capacitive_load_unit]]
+    set energyUnit [::harc::kit::energyUnit $kit]
     set first [key [lindex $slews 0] [lindex $loads 0]]
 
-    # arcs: each related pin and output edge, from the slowest of its cases
+    # arcs: each related pin and output edge, from its slowest side state
     set arcs {}
-    set byArc {}
-    foreach entry $owned {
-        lassign $entry job points
-        set case [dict get $job case]
-        set pin [dict get $case pin]
-        foreach edge {1 0} {
-            set move [measuredMove [dict get $job moves] $edge]
-            if {$move eq ""} continue
-            set out [dict get [lindex [dict get $job moves] $move] output]
-            dict lappend byArc [list $pin $out] [dict create \
-                when [dict get $case when $edge] move $move points $points \
-                kind [arcKind $cell $pin $edge] after [lindex [dict get $job path] $move+1]]
-        }
-    }
-    dict for {arc candidates} $byArc {
+    dict for {arc indices} [arcs $cell $walk] {
         lassign $arc pin edge
-        lassign [dict get $extras $arc] extraSlews extraLoads
+        lassign [dict get $added $arc] extraSlews extraLoads
         set arcSlews [merge $slews $extraSlews]
         set arcLoads [merge $loads $extraLoads]
         set delays {}
@@ -1157,21 +555,13 @@ proc ::harc::characterise::describeCell {cell owned extras leakage kit} {
         foreach slew $arcSlews {
             foreach load $arcLoads {
                 set key [key $slew $load]
-                set values {}
-                set number 0
-                foreach candidate $candidates {
-                    set points [dict get $candidate points]
-                    if {![dict exists $points $key]} {
-                        error "characterise: [dict get $cell name] $pin to $output has no run at slew $slew, load $load"
-                    }
-                    dict set values $number [dict get [lindex [dict get $points $key] [dict get $candidate move]] delay]
-                    incr number
+                if {![dict exists $points $key]} {
+                    error "characterise: [dict get $cell name] $pin to $output has no run at slew $slew, load $load"
                 }
-                set candidate [lindex $candidates [lindex [slowest $values] 0]]
-                set item [lindex [dict get $candidate points $key] [dict get $candidate move]]
+                lassign [slowestItem $points $key $indices] index item
                 dict set delays $key [dict get $item delay]
                 dict set transitions $key [dict get $item slew]
-                set energy [internal $item [dict get $candidate after] $leakage]
+                set energy [internal $item [lindex $path $index+1] $leakage]
 
                 # a rising output takes the load's C V2 from the supply
                 if {$edge} {
@@ -1180,42 +570,41 @@ proc ::harc::characterise::describeCell {cell owned extras leakage kit} {
                 dict set energies $key $energy
             }
         }
-        set kind [dict get [lindex $candidates 0] kind]
-        lappend arcs [dict create pin $pin edge $edge when [dict get [lindex $candidates 0] when] \
+        set move [lindex $moves [lindex $indices 0]]
+        set kind [::harc::walk::arcKind $cell $pin [dict get $move edge]]
+        lappend arcs [dict create pin $pin edge $edge when [dict get $move when] \
             sense [dict get $kind sense] type [dict get $kind type] \
             slews $arcSlews loads $arcLoads \
             delay [scaled [table $delays $arcSlews $arcLoads "$pin to $output delay"] $timeUnit] \
             slew [scaled [table $transitions $arcSlews $arcLoads "$pin to $output slew"] $timeUnit] \
-            energy [scaled [table $energies $slews $loads "$pin to $output energy"] [energyUnit $kit]]]
+            energy [scaled [table $energies $slews $loads "$pin to $output energy"] $energyUnit]]
     }
 
-    # input pins: capacitance from every edge at the first grid point, and
-    # the energy of the edges that leave the output alone
+    # Input pins: capacitance from every edge at the first grid point, and
+    # the energy of the edges that leave the output alone. Moves that only
+    # join one case to the next are left out, so that the groups are those
+    # of the cases.
     set pins {}
-    foreach pin [inputs $cell] {
+    foreach pin [::harc::describe::inputs $cell] {
         set charges {0 {} 1 {}}
         set quiet {}
-        foreach entry $owned {
-            lassign $entry job points
-            set index 0
-            foreach move [dict get $job moves] {
-                if {[dict get $move pin] eq $pin} {
-                    set item [lindex [dict get $points $first] $index]
-                    dict lappend charges [dict get $move edge] [expr {abs([dict get $item charge]) / $vdd}]
-                    if {![dict get $move switches]} {
-                        set group [list [dict get $move edge] [dict get $move side]]
-                        foreach slew $slews {
-                            set item [lindex [dict get $points [key $slew [lindex $loads 0]]] $index]
-                            dict lappend quiet $group $slew \
-                                [internal $item [lindex [dict get $job path] $index+1] $leakage]
-                        }
+        set index 0
+        foreach move $moves {
+            if {[dict get $move pin] eq $pin && [dict get $move case] ne ""} {
+                set item [lindex [dict get $points $first] $index]
+                dict lappend charges [dict get $move edge] [expr {abs([dict get $item charge]) / $vdd}]
+                if {![dict get $move switches]} {
+                    set group [list [dict get $move edge] [dict get $move side]]
+                    foreach slew $slews {
+                        set item [lindex [dict get $points [key $slew [lindex $loads 0]]] $index]
+                        dict lappend quiet $group $slew [internal $item [lindex $path $index+1] $leakage]
                     }
                 }
-                incr index
             }
+            incr index
         }
         if {![llength [dict get $charges 0]] || ![llength [dict get $charges 1]]} {
-            error "characterise: [dict get $cell name] $pin never rises and falls in the runs"
+            error "characterise: [dict get $cell name] $pin never rises and falls in the walk"
         }
         set rise [expr {[mean [dict get $charges 1]] / $loadUnit}]
         set fall [expr {[mean [dict get $charges 0]] / $loadUnit}]
@@ -1227,7 +616,7 @@ proc ::harc::characterise::describeCell {cell owned extras leakage kit} {
                 foreach {at energy} $list {
                     if {$at eq $slew} {lappend found $energy}
                 }
-                lappend values [expr {[mean $found] / [energyUnit $kit]}]
+                lappend values [expr {[mean $found] / $energyUnit}]
             }
             lappend hidden [dict create edge [lindex $group 0] when [lindex $group 1] values $values]
         }
@@ -1235,7 +624,7 @@ proc ::harc::characterise::describeCell {cell owned extras leakage kit} {
             capacitance [expr {($rise + $fall) / 2.0}] hidden $hidden]
     }
 
-    return [dict create name [dict get $cell name] output $output inputs [inputs $cell] \
+    return [dict create name [dict get $cell name] output $output inputs [::harc::describe::inputs $cell] \
         statetable [statetable $cell] arcs $arcs pins $pins leakage $leakage]
 }
 
@@ -1262,16 +651,12 @@ proc ::harc::characterise::scaled {rows unit} {
     return [lmap row $rows {lmap value $row {expr {$value / $unit}}}]
 }
 
-proc ::harc::characterise::energyUnit {kit} {
-    return [expr {[scale [dict get $kit capacitive_load_unit]] * [scale [dict get $kit voltage_unit]] ** 2}]
-}
-
 # statetable rows: L or H where the inputs set the state, N where it holds
 proc ::harc::characterise::statetable {cell} {
     set rows {}
-    foreach vector [vectors [llength [inputs $cell]]] {
-        set low [following $cell $vector 0]
-        set high [following $cell $vector 1]
+    foreach vector [::harc::describe::vectors [llength [::harc::describe::inputs $cell]]] {
+        set low [::harc::walk::following $cell $vector 0]
+        set high [::harc::walk::following $cell $vector 1]
         if {$low == $high} {
             set next [expr {$low ? "H" : "L"}]
         } elseif {$low == 0 && $high == 1} {
@@ -1282,74 +667,6 @@ proc ::harc::characterise::statetable {cell} {
         lappend rows [list [lmap level $vector {expr {$level ? "H" : "L"}}] $next]
     }
     return $rows
-}
-
-# leakage
-
-# One run holds a copy of the cell in every reachable state, each with its
-# own sources. The state that the inputs do not set is held by a nodeset
-# on the output and on its partner in the keeper loop.
-proc ::harc::characterise::leakageDeck {cell corner netlist} {
-    variable corners
-    set name [dict get $cell name]
-    set setting [dict get $corners $corner]
-    set vdd [dict get $setting vdd]
-    set output [output $cell]
-    lassign [dict get $cell storage] storage complement
-    if {$output eq $complement} {
-        set inner $storage
-    } elseif {$output eq $storage} {
-        set inner $complement
-    } else {
-        error "characterise: $name stores on $storage and $complement, and the output is neither"
-    }
-    set ports [ports $netlist $name]
-    set lines [list "$name leakage in every state at $corner" \
-        [::harc::spice::models [dict get $setting process]] \
-        ".include $netlist" \
-        ".temp [dict get $setting temp]"]
-    set prints {}
-    set require {}
-    set states [states $cell]
-    set number 0
-    foreach state $states {
-        lassign $state vector stored
-        set levels [dict create $output $stored]
-        foreach pin [inputs $cell] level $vector {
-            dict set levels $pin $level
-        }
-        set nodes {}
-        set power {}
-        set supply {}
-        foreach port $ports {
-            set kind [dict get [dict get $cell ports] $port]
-            set net [node $port]_$number
-            lappend nodes $net
-            switch $kind {
-                power {set volts $vdd}
-                ground {set volts 0}
-                input {set volts [expr {[dict get $levels $port] ? $vdd : 0}]}
-                default {continue}
-            }
-            lappend lines "V$net $net 0 $volts"
-            if {$volts != 0} {
-                lappend power "$volts * i(V$net)"
-            }
-            if {$kind eq "power"} {
-                lappend supply "$volts * i(V$net)"
-            }
-        }
-        lappend lines "Xs$number [join $nodes] $name"
-        set held [expr {(1 - $stored) * $vdd}]
-        lappend lines ".nodeset v(xs$number.[node $inner])=$held v([node $output]_$number)=[expr {$stored * $vdd}]"
-        lappend prints "let p$number = -([join $power { + }])" "print p$number" \
-            "let s$number = -([join $supply { + }])" "print s$number" \
-            "let q$number = v([node $output]_$number)" "print q$number"
-        lappend require p$number s$number q$number
-        incr number
-    }
-    lappend lines ".control" "op" {*}$prints ".endc" ".end"
-    return [dict create text "[join $lines \n]\n" require $require states $states]
 }
 
 proc ::harc::characterise::leakagePower {task measures} {
@@ -1373,11 +690,4 @@ proc ::harc::characterise::leakagePower {task measures} {
         incr number
     }
     return $found
-}
-
-# worker count and figures of the last characterisation
-proc ::harc::characterise::figures {} {
-    variable runs
-    variable busy
-    return [dict create runs $runs core_seconds [format %.1f $busy]]
 }

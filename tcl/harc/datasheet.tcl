@@ -3,6 +3,12 @@ namespace eval ::harc::datasheet {
     variable nominal {slew 0.0966 load 0.0234}
 }
 
+foreach {part command} {walk ::harc::walk::control} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [info script]] $part.tcl]
+    }
+}
+
 # commit
 
 # The short hash of HEAD in root. A tree with changes, untracked files
@@ -194,7 +200,7 @@ proc ::harc::datasheet::sentence {cell} {
 proc ::harc::datasheet::forcing {cell} {
     set found {}
     foreach pin [ports $cell input] {
-        set forced [::harc::characterise::control $cell $pin]
+        set forced [::harc::walk::control $cell $pin]
         if {$forced ne ""} {
             dict set found $pin $forced
         }
@@ -209,7 +215,7 @@ proc ::harc::datasheet::release {cell control} {
     set inputs [ports $cell input]
     set forced [dict get [forcing $cell] $control]
     set others [lsearch -all -inline -not -exact $inputs $control]
-    set controls [dict keys $::harc::characterise::controls]
+    set controls [dict keys $::harc::walk::controls]
     set free [lmap pin $others {expr {$pin in $controls ? [continue] : $pin}}]
     set rows {}
     foreach vector [vectors [llength $free]] {

@@ -2,6 +2,12 @@ namespace eval ::harc::liberty {
     variable indent "  "
 }
 
+foreach {part command} {kit ::harc::kit::scale} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [info script]] $part.tcl]
+    }
+}
+
 # numbers and text
 
 proc ::harc::liberty::number {value} {
@@ -120,7 +126,7 @@ proc ::harc::liberty::area {path name} {
 # writer
 
 # conventions holds the kit's units, thresholds, slew derate and index
-# (harc::characterise::conventions); condition holds the corner's process,
+# (harc::kit::conventions); condition holds the corner's process,
 # voltage and temperature; cells are harc::characterise cell data, each
 # with its area.
 proc ::harc::liberty::library {name condition conventions cells header} {
@@ -212,7 +218,7 @@ proc ::harc::liberty::cell {cell conventions} {
     set delay [dict get $conventions delay]
     set power [dict get $conventions power]
     set passive [dict get $conventions passive]
-    set leakageUnit [::harc::characterise::scale [dict get $conventions leakage_power_unit]]
+    set leakageUnit [::harc::kit::scale [dict get $conventions leakage_power_unit]]
     set two [pad 2]
     set three [pad 3]
     set lines [list "[pad 1]cell ($name) \{" "${two}area : [number [dict get $cell area]];"]
@@ -495,4 +501,112 @@ proc ::harc::liberty::interpolate {table slew load} {
     set q10 [lindex $rows $r1 $c0]
     set q11 [lindex $rows $r1 $c1]
     return [expr {(1 - $u) * ((1 - $v) * $q00 + $v * $q01) + $u * ((1 - $v) * $q10 + $v * $q11)}]
+}
+
+# comparison of two characterisations
+
+# Every timing and power table of a library, as a dict keyed by cell, pin,
+# the group's related pin, when and timing type, and the table's name.
+# Each value is {quantity slews loads rows}, quantity time or energy.
+proc ::harc::liberty::tables {library} {
+    set found [dict create]
+    foreach cell [children $library cell] {
+        foreach pin [children $cell pin] {
+            set where [list [dict get $cell names] [dict get $pin names]]
+            foreach kind {timing internal_power} quantity {time energy} {
+                foreach group [children $pin $kind] {
+                    set identity [lmap name {related_pin when timing_type} {attribute $group $name -}]
+                    foreach table [dict get $group groups] {
+                        set key [concat $where [list $kind $identity [dict get $table kind]]]
+                        if {[dict exists $found $key]} {
+                            error "liberty: two tables $key"
+                        }
+                        dict set found $key [list $quantity {*}[readTable $library $table]]
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# the values of a table of tables, as a dict of {slew load} and value;
+# a table over one axis has an empty load
+proc ::harc::liberty::points {table} {
+    lassign $table quantity slews loads rows
+    set found [dict create]
+    if {![llength $loads]} {
+        foreach slew $slews value [lindex $rows 0] {
+            dict set found [list [expr {double($slew)}] ""] $value
+        }
+        return $found
+    }
+    foreach slew $slews row $rows {
+        foreach load $loads value $row {
+            dict set found [list [expr {double($slew)}] [expr {double($load)}]] $value
+        }
+    }
+    return $found
+}
+
+# Compares the candidate's tables with the reference's at every point that
+# both hold. A time passes within share of the reference value or floor
+# (in seconds), whichever is more, and an energy within share. The result
+# holds the points outside, each as {key slew load reference candidate},
+# the largest difference of each quantity, absolute in the library's units
+# and relative, with its point, and the tables and points that only one
+# library holds.
+proc ::harc::liberty::compare {reference candidate share floor} {
+    set floor [expr {$floor / [::harc::kit::scale [attribute $reference time_unit]]}]
+    set old [tables $reference]
+    set new [tables $candidate]
+    set outside {}
+    set largest {}
+    set unmatched {}
+    dict for {key table} $old {
+        if {![dict exists $new $key]} {
+            lappend unmatched [list $key "only in the reference"]
+            continue
+        }
+        set quantity [lindex $table 0]
+        set theirs [points [dict get $new $key]]
+        dict for {at value} [points $table] {
+            lassign $at slew load
+            if {![dict exists $theirs $at]} {
+                lappend unmatched [list $key "slew $slew load $load only in the reference"]
+                continue
+            }
+            set other [dict get $theirs $at]
+            set difference [expr {abs($other - $value)}]
+            set relative [expr {$value == 0 ? ($difference == 0 ? 0.0 : Inf) : $difference / abs($value)}]
+            set allowed [expr {$share * abs($value)}]
+            if {$quantity eq "time"} {
+                set allowed [expr {max($allowed, $floor)}]
+            }
+            set point [list $key $slew $load $value $other]
+            if {$difference > $allowed} {
+                lappend outside $point
+            }
+            foreach measure {absolute relative} amount [list $difference $relative] {
+                if {![dict exists $largest $quantity $measure]
+                        || $amount > [lindex [dict get $largest $quantity $measure] 0]} {
+                    dict set largest $quantity $measure [list $amount $point]
+                }
+            }
+        }
+        dict for {at value} $theirs {
+            if {![dict exists [points $table] $at]} {
+                lappend unmatched [list $key "slew [lindex $at 0] load [lindex $at 1] only in the candidate"]
+            }
+        }
+    }
+    dict for {key table} $new {
+        if {![dict exists $old $key]} {
+            lappend unmatched [list $key "only in the candidate"]
+        }
+    }
+    if {![dict size $largest]} {
+        error "liberty: the two libraries have no table in common"
+    }
+    return [dict create outside $outside largest $largest unmatched $unmatched]
 }

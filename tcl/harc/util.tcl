@@ -32,3 +32,10 @@ proc ::harc::load_rules {{path ""}} {
         }
     }
 }
+
+proc ::harc::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

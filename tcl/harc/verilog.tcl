@@ -3,6 +3,12 @@ namespace eval ::harc::verilog {
     variable nominal {slew 0.0966 load 0.0234}
 }
 
+foreach {part command} {describe ::harc::describe::load walk ::harc::walk::outputEdge} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [info script]] $part.tcl]
+    }
+}
+
 proc ::harc::verilog::ports {cell kinds} {
     set found {}
     dict for {port kind} [dict get $cell ports] {
@@ -124,7 +130,7 @@ proc ::harc::verilog::delays {library name} {
 proc ::harc::verilog::outputSense {cell pin edge} {
     set wanted [expr {$edge eq "rise"}]
     foreach level {1 0} {
-        if {[::harc::characterise::outputEdge $cell $pin $level] eq $wanted} {
+        if {[::harc::walk::outputEdge $cell $pin $level] eq $wanted} {
             return $level
         }
     }
