@@ -11,12 +11,15 @@ The specification is in `doc/specification.rst` and the design review of the pla
 | `make` | builds every view of every cell under `build/`: netlists, Magic layout with full DRC, GDS, LEF, the extracted netlist, Liberty at three corners and the Verilog model |
 | `make test` | builds everything, runs sign-off and then the unit tests, which end with a line `N passed, M failed` |
 
+Both run under a parallel make (`make -j8`, as CI runs them). The routed block's ORFS flow then runs in a make of its own with one job, because ORFS's own targets race under a shared jobserver.
+
 Further targets:
 
 | Target | Does |
 |---|---|
 | `make benches` | the keeper ratio and retention decks of every cell, `build/benches/*.sp`, from its description; the committed copies in `benches/` are what sign-off runs, and it compares them with these |
 | `make lib`, `make verilog` | characterisation in ngspice on the netlist that `signoff extract` writes, and the Verilog model from the typical Liberty |
+| `tclsh scripts/compare_lib.tcl OLD.lib NEW.lib` | every delay, slew and energy table of two Liberty files compared point by point: the largest difference of each kind, every point more than 0.5 % (or 1 ps for a time) apart, and the tables and points that only one file holds; exit status 1 if any |
 | `make baseline` | the shipped-gate equivalent CELL_BASE of every cell, checked against the cell's function in ngspice and characterised at typ into `build/baseline/`; it runs outside CI |
 | `make datasheet` | `doc/datasheets/CELL.md` from the Liberty files, the committed shipped-gate reference and the last sign-off run, at a clean commit (`DATASHEET_OPTIONS=--uncommitted` allows a changed tree and says so in each datasheet) |
 | `make dims-check` | every 2-input function generated in DIMS and DIMxS and simulated at gate level with iverilog, the HARC Verilog models and the kit's `sg13g2_stdcell.v`; results in `build/dims/functions.md` |
@@ -79,7 +82,7 @@ A shard with a current result is skipped, so a list can be submitted again after
 | tclsh 8.6 with tcllib | the project's code and tests (tcltest) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off |
 
-Every tool comes from the machine or from Debian's packages, so no package had to be replaced by a nearer one. `.ci/run` installs the Debian packages it needs, checks that the machine's tools are present and runs `make test` with an empty HOME.
+Every tool comes from the machine or from Debian's packages, so no package had to be replaced by a nearer one. `.ci/run` installs the Debian packages it needs, checks that the machine's tools are present and runs `make test` with one job for each core and an empty HOME.
 
 ## Sign-off
 
