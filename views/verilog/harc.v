@@ -115,8 +115,8 @@ module C2R_X1 (A, B, RESET_B, Q);
     harc_C2R_X1_state state (Q, A, B, RESET_B);
 
     specify
-        (A => Q) = (0.212, 0.214);
-        (B => Q) = (0.218, 0.219);
+        (A => Q) = (0.210, 0.214);
+        (B => Q) = (0.217, 0.219);
         (RESET_B => Q) = (0.206, 0.169);
     endspecify
 endmodule
