@@ -30,7 +30,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - CI is capped at about 7,000 ngspice runs. The CI benches run at typ and slow only, each worker keeps one batched ngspice process (about 0.3 s a run), and the hardening report reads the sign-off figures instead of simulating them again.
      - Unit test that sums the planned runs of every CI stage and fails above the cap. Every stage logs its run count and core-seconds.
-     - Covered by ``tests/budget.test``. Every stage except the unit tests and the command faults is counted from the configuration and the cell descriptions: characterisation from each cell's cases and the kit's index, the benches from the spec rows with their samples and faults, and the hardening stage from each cell's next-state function. The unit tests and the command faults are measured counts. ``make test`` prints each stage's wall time, and characterisation, the glitch study and the charge study print their runs and core-seconds. The glitch and charge studies keep one ngspice session for each search and change the source between runs, so the models load once a search.
+     - Covered by ``tests/budget.test``. Every stage except the unit tests and the command faults is counted from the configuration and the cell descriptions: characterisation from one walk of each cell at each point of the kit's index, the benches from the spec rows with their samples and faults, and the hardening stage from each cell's next-state function. The unit tests and the command faults are measured counts. ``make test`` prints each stage's wall time, and characterisation, the glitch study and the charge study print their runs and core-seconds. The glitch and charge studies keep one ngspice session for each search and change the source between runs, so the models load once a search.
    * - DR4
      - In C2H_X1 the kit's rules and two guard rings leave 1.08 um for Wn plus Wp between the substrate tie and the well tie, while C2_X1's sizes need 1.86 um. No gate can cross a ring edge.
      - high (0.2)
@@ -136,7 +136,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - high
      - The cap stands. The coarse grid finds the frontier by bisection over the ten heights at each width (at most four runs a width). The shipped-gate equivalents are characterised and hardened outside CI, into generated and committed references. The characterisation count is computed from the cells and their arcs.
      - ``tests/budget.test`` with the new counts, and a test that bisection and the whole coarse grid give the same frontier on one cell and state.
-     - Covered for the run budget. ``tests/budget.test`` counts characterisation from the cells' cases and the kit's index (3,279 runs for the five cells), the benches from the spec rows (230) and the hardening stage by the bisection method from the next-state functions (2,596 with the 4 direct runs of the second simulation), and adds the measured 333 runs of the unit tests and 292 of the command faults: 6,730 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. ``tests/glitch.test`` shows that bisection and the whole coarse grid give the same frontier and critical width for C2_X1 in state 100 at typ. The shipped-gate glitch and charge figures are made by ``make update-baseline-hardening`` and committed in ``views/baseline/``.
+     - Covered for the run budget. ``tests/budget.test`` counts characterisation from one walk of each cell at each point of the kit's index (975 runs for the five cells, 3,279 when each case ran on its own), the benches from the spec rows (230) and the hardening stage by the bisection method from the next-state functions (2,596 with the 4 direct runs of the second simulation), and adds the measured 337 runs of the unit tests and 292 of the command faults: 4,430 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. ``tests/glitch.test`` shows that bisection and the whole coarse grid give the same frontier and critical width for C2_X1 in state 100 at typ. The shipped-gate glitch and charge figures are made by ``make update-baseline-hardening`` and committed in ``views/baseline/``.
    * - WR2
      - The locked row keeper_ratio_mismatch sets ``samples = 30``, which the run counter refused, so ``make test`` failed as soon as the lock was synced.
      - medium
@@ -161,3 +161,95 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - Fault patches change device lines only, and their build remakes only the netlists, the layout views and the extraction.
      - The [[fault]] entries acp2_inputs_swapped and c2s_reset_inverted, each caught by the logic check.
      - Covered. acp2_inputs_swapped and c2s_reset_inverted change device lines only, their builds remake the netlists, layout views and extraction of that one cell, and sign-off's logic check catches both. The layouts take the nets that the patches move from the device lines. c2s_reset_inverted moves the gates of the set devices from S to SET_B, so the set acts while SET_B is high and a set with A = B = 0 leaves Q at 0. Moving the drain of the set NMOS to Q instead did not fit the placement without a wider cell.
+
+Review of the release 0.2 plan
+------------------------------
+
+The plan for release 0.2 (the six cells, the extensions of the description language, the second glitch criterion, the DIMxS comparison, the second block and the run budget) was reviewed once, by reading and with two short timing runs, by a reviewer who had no part in it. The plan was fixed for each finding before the work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The plan's own stage figures come to 7,060 runs against the cap of 7,000, the DIMxS comparison needs about 1,470 runs instead of 260, and a deck the size of a block runs about 13 times as long as one cell with its load.
+     - high
+     - A run of a deck larger than one cell with its load counts as its transistor count over 16. Characterisation takes one transient at each table point. The critical widths, critical charges and DIMxS tables are computed outside CI and committed, and CI runs each committed figure one step either side, and only the least DIMxS figure of each style, corner and criterion.
+     - ``tests/budget.test`` with the weighting and the eleven-cell projection, and a CI run that fails when a committed figure no longer brackets.
+     - Covered for characterisation, open for the rest. One walk at each table point gives 65 runs a cell and corner, 975 planned for the five cells at three corners (3,279 before), and ``tests/budget.test`` counts them. The run count no longer follows the time: a walk lasts as long as the cases it joins, so the core-seconds of characterisation did not fall: 1,494 for the five cells at three corners with the cases, 1,715 with the walks, each cell and corner characterised on its own on six cores. The weighting of large decks, the committed critical figures and the eleven-cell projection are not built yet.
+   * - V2
+     - C3_X1 joining the AND completions and the ring's acknowledge never falls, because the AND bench holds the ring in reset. MUTEX2_X1 fed by two completions of one channel either withdraws a losing request without a grant or deadlocks.
+     - high
+     - C3_X1 joins three completions that all wait on its output. MUTEX2_X1 gets its own request and grant ports and a bench with two independent four-phase clients.
+     - The function benches of the second block, with one grant per request and never two.
+     - Open. The second block is not built yet.
+   * - V3
+     - The spacing rule measured drains of the same diffusion type only, so an n+ drain of X beside a p+ drain of Q in the next column, about 0.73 um away, would pass.
+     - medium
+     - Drains of either diffusion type are measured.
+     - The checker's test layouts with an opposite-type pair inside the limit.
+     - Covered, as SR1.
+   * - V4
+     - With every cell in one block routed before characterisation, a release 0.2 cell that does not close stops the first stage, and the arcs of the release 0.1 cells never run.
+     - medium
+     - Two sign-off configurations, the release 0.1 cells and their block first, the release 0.2 cells and a second block after.
+     - CI runs the two in that order, and the second only after the first has passed.
+     - Open. ``signoff/harc_02.toml`` and the second block are not built yet.
+   * - V5
+     - With no storage node declared, the latch outputs of MUTEX2_X1 escape the charge study and the spacing check, though a strike on the low latch output moves the grant while the first client still holds it.
+     - medium
+     - The two latch outputs are the storage pair, with the vulnerable states both requests high and G1 granted, and both high and G2 granted.
+     - The rows of MUTEX2_X1 in the hardening report and the checker.
+     - Open. MUTEX2_X1 is not built yet.
+
+Review of the release 0.1 landing
+---------------------------------
+
+The findings of the review of the landed release 0.1, with the fix that the plan took for each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - Every release 0.1 cell is softer than its shipped-gate equivalent. X of C2_X1 holds to 6.4 fC against 22 fC, because its keeper is weak by rule, and a guard ring around the same Martin core would not change that.
+     - high
+     - C2H_X1 gets a static core with full-strength hold devices and a storage capacitor, which a schematic study put at 27.5 fC with a glitch width equal to the shipped gates'.
+     - The variants report and the hardening comparison of C2H_X1.
+     - Open. C2H_X1 is not built yet, and the misses of the release 0.1 cells are on the pending list.
+   * - L2
+     - A C-element output that pulses past VDD/2 and recovers counts as held, though in a QDI circuit the next stage has already taken the transition.
+     - medium
+     - Every glitch run is also judged as an output error at any crossing of VDD/2, and the shipped-gate comparison uses both criteria.
+     - Test cases of a waveform that crosses and recovers and of one that crosses and stays.
+     - Open. Glitch runs are judged as latched upsets only.
+   * - L3
+     - The charge range rule is judged only until the output crosses VDD/2, so a strike on Q itself is never judged after the crossing, and Q of C2_X1 is reported at 94.4 fC from runs that take it more than 0.3 V past its rail.
+     - medium
+     - The range is judged on every node, the struck one included, over the whole run.
+     - The case of a strike on Q of C2_X1 at typ.
+     - Open. The range is still judged until the output crosses.
+   * - L4
+     - ``make -j8`` on a clean clone fails since the block was added, because ORFS inherits the jobserver and its own targets race.
+     - medium
+     - The block's flow runs in a make of its own with one job, and CI builds with a parallel make.
+     - CI and a clean-clone ``make -j8``.
+     - Covered. The Makefile calls ORFS through ``make -j1`` with MAKEFLAGS removed, and ``.ci/run`` runs ``make test`` with one job for each core. ``make -j8`` passed on a clean clone, and so did ``.ci/run`` on eight cores and on two.
+   * - L5
+     - Critical glitch width and delay are one physical time for a cell with single-wire inputs (delay less width stayed at 100 to 138 ps over eight circuits), so a cell faster than the shipped gates cannot reject wider glitches.
+     - low
+     - Each cell's critical width is reported beside its delay, with their ratio, and the reports say so.
+     - The hardening report's table.
+     - Open. The report does not yet give the delay beside the critical width.
