@@ -69,9 +69,9 @@ signoff: all
 
 # sign-off judges the fresh build first, then the unit tests read it;
 # each stage prints its wall time, and the simulating ones their runs.
-# The hardening figures are printed, and gate nothing but the misses that
-# the pending list must name.
-# The shipped-gate reference is committed in views/baseline and is not
+# Hardening fails when a committed figure no longer brackets; the figures
+# themselves gate nothing but the misses that the pending list must name.
+# The shipped-gate references are committed in views/baseline and are not
 # rebuilt here. The block is routed with the committed Liberty, so it
 # comes before characterisation.
 test:
@@ -163,22 +163,42 @@ $(BLOCK)/forks.txt: $(BLOCK_RESULTS)/6_final.v $(BLOCK_SOURCES) views/lib/typ_1p
 		tcl/harc/forks.tcl tcl/harc/liberty.tcl tcl/harc/dims.tcl scripts/check_forks.tcl
 	tclsh scripts/check_forks.tcl -report $@ $(BLOCK_SOURCES) $<
 
-# hardening study: the coarse glitch grid and the charge of X and Q at
-# typ and slow in CI; the shipped-gate reference is made outside CI and
-# committed by update-baseline-hardening
-.PHONY: hardening hardening-rules glitch-cross charge glitch-full glitch-frontier hardening-report update-baseline-hardening
+# hardening study. CI walks the coarse glitch frontier at typ and slow and
+# runs every committed critical width and charge of views/hardening one
+# step either side; make hardening-update searches them again outside CI.
+# The shipped-gate reference is made outside CI and committed by
+# update-baseline-hardening.
+.PHONY: hardening hardening-rules glitch-cross charge glitch-full glitch-frontier hardening-report \
+	update-baseline-hardening hardening-update
 
 HARDENING := build/hardening
 HARDENING_CORNERS := typ_1p20V_25C slow_1p08V_125C
 HARDENING_OPTIONS := $(foreach corner,$(HARDENING_CORNERS),-corner $(corner))
+REFERENCE := views/hardening
 
+GLITCH := $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/pool.tcl tcl/harc/glitch.tcl tcl/harc/hardening.tcl \
+	scripts/glitch.tcl signoff/harc.limits.toml
 CHARGE := tcl/harc/charge.tcl tcl/harc/glitch.tcl tcl/harc/budget.tcl tcl/harc/spice.tcl \
 	tcl/harc/pool.tcl scripts/charge.tcl signoff/harc.limits.toml
 
 hardening: $(HARDENING)/glitch.txt $(HARDENING)/charge.txt hardening-rules glitch-cross
 
-$(HARDENING)/charge.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) $(CHARGE)
-	tclsh scripts/charge.tcl $(HARDENING_OPTIONS) -nodes storage -out $@ $(CELLS)
+$(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(GLITCH) $(REFERENCE)/glitch.txt
+	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -check $(REFERENCE)/glitch.txt $(CELLS)
+
+$(HARDENING)/charge.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) $(CHARGE) $(REFERENCE)/charge.txt
+	tclsh scripts/charge.tcl $(HARDENING_OPTIONS) -nodes storage -check $(REFERENCE)/charge.txt -out $@ $(CELLS)
+
+# the searches of the committed reference; the files name the commit they
+# were made at, so run it on a clean tree
+UPDATE_NOTE = at commit $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain), with uncommitted changes)
+
+hardening-update: $(EXTRACTED) $(DESCRIPTIONS) $(GLITCH) $(CHARGE)
+	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -update -note "$(UPDATE_NOTE)" -out $(HARDENING)/update/glitch.txt $(CELLS)
+	tclsh scripts/charge.tcl $(HARDENING_OPTIONS) -nodes storage -update -note "$(UPDATE_NOTE)" \
+		-out $(HARDENING)/update/charge.txt $(CELLS)
+	mkdir -p $(REFERENCE)
+	cp $(HARDENING)/update/glitch.txt $(HARDENING)/update/charge.txt $(REFERENCE)/
 
 # every node at the five corners, outside CI
 charge: $(HARDENING)/charge_all.txt
@@ -197,15 +217,13 @@ hardening-rules: $(LAYOUTS) $(DESCRIPTIONS) tcl/harc/checker.tcl scripts/check_h
 	grep '^check_hardening:' $(HARDENING)/check.log; \
 	cat $(HARDENING)/rules.txt 2>/dev/null || tail -20 $(HARDENING)/check.log; exit $$status
 
-# the second simulation of one reported critical width and height
+# the second simulation of one committed critical width and of one height
+# of the frontier just walked
 glitch-cross: $(HARDENING)/glitch.txt
 	tclsh scripts/glitch_cross.tcl -figure width
 	tclsh scripts/glitch_cross.tcl -figure height
 
-$(HARDENING)/glitch.txt: $(EXTRACTED) $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/pool.tcl tcl/harc/glitch.tcl scripts/glitch.tcl signoff/harc.limits.toml
-	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -out $@ $(CELLS)
-
-$(HARDENING)/baseline/glitch.txt: $(DESCRIPTIONS) $(DESCRIBE) tcl/harc/spice.tcl tcl/harc/glitch.tcl scripts/glitch.tcl scripts/baseline.tcl signoff/harc.limits.toml
+$(HARDENING)/baseline/glitch.txt: $(DESCRIPTIONS) $(GLITCH) scripts/baseline.tcl
 	tclsh scripts/glitch.tcl $(HARDENING_OPTIONS) -baseline -out $@ $(CELLS)
 
 # full glitch grid and frontier, outside CI, run as shards; the merge
@@ -218,7 +236,8 @@ glitch-full glitch-frontier: glitch-%: $(EXTRACTED)
 	$(MAKE) --no-print-directory -k -f $(HARDENING)/$*/shards.mk || true
 	tclsh scripts/glitch_merge.tcl $*
 
-# the report is written from a clean tree, as the datasheets are
+# the report is written from the committed reference once CI's runs have
+# proved it, and from a clean tree, as the datasheets are
 hardening-report: $(HARDENING)/glitch.txt $(HARDENING)/charge.txt hardening-rules
 	tclsh scripts/hardening_report.tcl $(DATASHEET_OPTIONS) $(CELLS)
 

@@ -30,7 +30,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - high
      - CI is capped at about 7,000 ngspice runs. The CI benches run at typ and slow only, each worker keeps one batched ngspice process (about 0.3 s a run), and the hardening report reads the sign-off figures instead of simulating them again.
      - Unit test that sums the planned runs of every CI stage and fails above the cap. Every stage logs its run count and core-seconds.
-     - Covered by ``tests/budget.test``. Every stage except the unit tests and the command faults is counted from the configuration and the cell descriptions: characterisation from one walk of each cell at each point of the kit's index, the benches from the spec rows with their samples and faults, and the hardening stage from each cell's next-state function. The unit tests and the command faults are measured counts. ``make test`` prints each stage's wall time, and characterisation, the glitch study and the charge study print their runs and core-seconds. The glitch and charge studies keep one ngspice session for each search and change the source between runs, so the models load once a search.
+     - Covered by ``tests/budget.test``. Every stage except the unit tests and the command faults is counted from the configuration and the cell descriptions: characterisation from one walk of each cell at each point of the kit's index, the benches from the spec rows with their samples and faults, each run weighted by the size of its deck, and the hardening stage from each cell's next-state function. The unit tests and the command faults are counted from their runs. ``make test`` prints each stage's wall time, and characterisation, the glitch study and the charge study print their runs and core-seconds. The glitch studies and the charge proofs keep one ngspice session for each deck and change the source between runs, so the models load once a deck.
    * - DR4
      - In C2H_X1 the kit's rules and two guard rings leave 1.08 um for Wn plus Wp between the substrate tie and the well tie, while C2_X1's sizes need 1.86 um. No gate can cross a ring edge.
      - high (0.2)
@@ -66,7 +66,7 @@ The plan was reviewed before any design work in three independent reviews that h
      - medium
      - CI bisects to 1 ps in the full-height row of each state. The cross-check source is written by separate code, and its width is measured from the simulated input.
      - A deliberate-test-bug patch that doubles the applied width must fail the cross-check.
-     - Covered. CI bisects the full-height row of every state to 1 ps. ``make glitch-cross`` runs C2_X1 in state 100 at typ one picosecond either side of the reported critical width, and one height step either side of the reported critical height at 200 ps, from its own source writer, and measures the applied width and peak from the simulated input. The planted fault glitch_width_doubled fails it.
+     - Covered. ``make hardening-update`` bisects the full-height row of every state to 1 ps and commits the width, and CI runs each committed width 1 ps below and at itself. ``make glitch-cross`` runs C2_X1 in state 100 at typ one picosecond either side of the committed critical width, and one height step either side of the critical height at 200 ps of the frontier that CI has just walked, from its own source writer, and measures the applied width and peak from the simulated input. The planted fault glitch_width_doubled, planted in the update's source writer, fails it.
    * - DR10
      - Metal1 pins centred on the 0.48 um platform track in cell coordinates are off track in seven rows of eight, because 3.78 um is 7.875 such pitches.
      - low
@@ -136,7 +136,7 @@ After C2_X1 was built, the work items for the other four release 0.1 cells, the 
      - high
      - The cap stands. The coarse grid finds the frontier by bisection over the ten heights at each width (at most four runs a width). The shipped-gate equivalents are characterised and hardened outside CI, into generated and committed references. The characterisation count is computed from the cells and their arcs.
      - ``tests/budget.test`` with the new counts, and a test that bisection and the whole coarse grid give the same frontier on one cell and state.
-     - Covered for the run budget. ``tests/budget.test`` counts characterisation from one walk of each cell at each point of the kit's index (975 runs for the five cells, 3,279 when each case ran on its own), the benches from the spec rows (230) and the hardening stage by the bisection method from the next-state functions (2,596 with the 4 direct runs of the second simulation), and adds the measured 337 runs of the unit tests and 292 of the command faults: 4,430 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. ``tests/glitch.test`` shows that bisection and the whole coarse grid give the same frontier and critical width for C2_X1 in state 100 at typ. The shipped-gate glitch and charge figures are made by ``make update-baseline-hardening`` and committed in ``views/baseline/``.
+     - Covered for the run budget. ``tests/budget.test`` counts characterisation from one walk of each cell at each point of the kit's index (975 runs for the five cells, 3,279 when each case ran on its own), the benches from the spec rows weighted by deck size (663), and the hardening stage from the next-state functions (940: a staircase walk of the coarse frontier and the committed critical width run either side for each glitch, the committed charges of the two storage nodes run at both ends of their brackets, and the 4 direct runs of the second simulation), and adds 489 runs of the unit tests and 228 of the command faults: 3,295 against the cap of 7,000. ``make baseline`` runs outside CI and writes the reference that ``make update-views`` commits under ``views/baseline/``. ``tests/glitch.test`` shows that bisection and the whole coarse grid give the same frontier for C2_X1 in state 100 at typ, and that the staircase and the bisection give the same frontier in all four states. The shipped-gate glitch and charge figures are made by ``make update-baseline-hardening`` and committed in ``views/baseline/``.
    * - WR2
      - The locked row keeper_ratio_mismatch sets ``samples = 30``, which the run counter refused, so ``make test`` failed as soon as the lock was synced.
      - medium
@@ -182,7 +182,7 @@ The plan for release 0.2 (the six cells, the extensions of the description langu
      - high
      - A run of a deck larger than one cell with its load counts as its transistor count over 16. Characterisation takes one transient at each table point. The critical widths, critical charges and DIMxS tables are computed outside CI and committed, and CI runs each committed figure one step either side, and only the least DIMxS figure of each style, corner and criterion.
      - ``tests/budget.test`` with the weighting and the eleven-cell projection, and a CI run that fails when a committed figure no longer brackets.
-     - Covered for characterisation, open for the rest. One walk at each table point gives 65 runs a cell and corner, 975 planned for the five cells at three corners (3,279 before), and ``tests/budget.test`` counts them. The run count no longer follows the time: a walk lasts as long as the cases it joins, so the core-seconds of characterisation did not fall: 1,494 for the five cells at three corners with the cases, 1,715 with the walks, each cell and corner characterised on its own on six cores. The weighting of large decks, the committed critical figures and the eleven-cell projection are not built yet.
+     - Covered, apart from the DIMxS comparison, which is not built yet. One walk at each table point gives 65 runs a cell and corner, 975 for the five cells at three corners (3,279 before). The critical widths and charges are searched by ``make hardening-update`` and committed in ``views/hardening``. CI walks each coarse frontier again as a staircase, at most 16 runs against 28 for the bisection over heights, and runs each committed figure either side. The staircase and the bisection gave the same frontier, and the same critical width, in all 44 studies of the five cells at typ and slow. ``make hardening`` took 525 glitch runs and 129 charge runs, against 1,553 and 812 with the searches in CI, in 180 and 115 core-seconds against 322 and 207. A charge proof opens a session for its two runs, so its core-seconds fell less than its runs. Bench decks are weighted by their transistor count over 16 where they are larger than one cell with its load: the ring and AND decks of the block hold 221 transistors and weigh 14. ``tests/budget.test`` prints each cell's runs by stage and projects the six release 0.2 cells from planned descriptions and a planned second configuration: 6,811 runs for eleven cells. A wider keeper pull-up in C2_X1 (the planted fault keeper_wide_hardening) fails the check of the committed charges, naming each figure and its two runs.
    * - V2
      - C3_X1 joining the AND completions and the ring's acknowledge never falls, because the AND bench holds the ring in reset. MUTEX2_X1 fed by two completions of one channel either withdraws a losing request without a grant or deadlocks.
      - high

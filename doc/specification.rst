@@ -301,13 +301,13 @@ Every cell is held in each vulnerable state of its next-state function, a state 
    * - width ratio
      - critical width of the worse down glitch over that of the worse up glitch
    * - critical charge
-     - least charge of a double-exponential current pulse (5 ps rise and 50 ps fall time constants) on a node that upsets the cell, from 0.5 fC doubling to the first upset and then bisected to 2 % of the bracket, up to 100 fC
+     - least charge of a double-exponential current pulse (5 ps rise and 50 ps fall time constants) on a node that upsets the cell, from the node's extracted capacitance times VDD/2 doubled or halved to the first bracket and then bisected to 2 % of the bracket, between 0.5 fC and 100 fC
 
 A pulse is signed by the diffusion that collects it. A strike on n+ pulls its node down and one on p+ pulls it up, and the storage node and its complement are pushed away from their present value. A node that already sits at the rail its diffusion pushes toward is not sensitive. The device models hold from -0.3 V to VDD + 0.3 V, so a run in which a node leaves that range before the output crosses VDD/2 gives no figure. Such a run bounds the search from above, and a node whose search ends on one is reported as out of range, with the greatest charge that held.
 
-The figures are printed by CI at typ_1p20V_25C and slow_1p08V_125C and gate nothing. A cell whose least critical width at full height, or least critical charge of its storage node and complement, is below that of its shipped-gate equivalent at the same corner is a miss, as is a storage node out of range, and each miss stays in ``signoff/pending`` with both figures.
+The critical widths and charges are searched outside CI by ``make hardening-update`` at typ_1p20V_25C and slow_1p08V_125C and committed with the coarse frontiers as a generated reference under ``views/hardening``. The coarse frontier is monotone in height and in width, so it is found by a staircase walk that starts at full height and the narrowest width, goes one width wider after a run that holds and one step lower after an upset, and takes at most 16 runs. CI walks every frontier again and runs every committed figure again. A critical width must hold 1 ps below and upset at itself, and a critical charge must hold at the lower end of its bracket and upset at the upper end. A frontier that differs or a figure that no longer brackets fails CI, naming the figure and its runs, until ``make hardening-update`` is run again. No limit applies to the figures themselves. A cell whose least critical width at full height, or least critical charge of its storage node and complement, is below that of its shipped-gate equivalent at the same corner is a miss, as is a storage node out of range, and each miss stays in ``signoff/pending`` with both figures.
 
 Status
 ------
 
-The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The generator passes its gate-level check for all 16 functions in both styles, and the planted generator faults dims_minterm_and and dims_minterm_b_only are caught. The demonstration block is placed and routed with all five cells, passes sign-off's routed check, and its ring and AND rows hold on the extracted block at typ_1p20V_25C and slow_1p08V_125C. The planted block faults ring_two_tokens and dimxs_rails_swapped are caught. Every cell meets the storage-node spacing rule. The glitch and charge benches run in CI on every cell, and the full grid and frontier run through make targets. The planted faults glitch_width_doubled and glitch_fixed_edge are caught. C2_X1, C2R_X1, C2S_X1 and ACP2_X1 have a smaller least critical width and a smaller least critical charge than their shipped-gate equivalents at typ_1p20V_25C and slow_1p08V_125C. C2N_X1 meets its equivalent in both, but its X leaves the models' range before QN upsets, so X has no critical charge. Each of these misses is listed in ``signoff/pending``.
+The five cells of release 0.1 exist, each with its description, schematic netlists, layout, LEF, Liberty at three corners, Verilog model and datasheet. Every cell passes sign-off's drawn checks, its logic, Liberty and arc checks, and its keeper ratio and retention rows, and the planted faults keeper_ratio_3v9, keeper_cut (alone and with 1 fF on X), acp2_inputs_swapped and c2s_reset_inverted are caught. The generator passes its gate-level check for all 16 functions in both styles, and the planted generator faults dims_minterm_and and dims_minterm_b_only are caught. The demonstration block is placed and routed with all five cells, passes sign-off's routed check, and its ring and AND rows hold on the extracted block at typ_1p20V_25C and slow_1p08V_125C. The planted block faults ring_two_tokens and dimxs_rails_swapped are caught. Every cell meets the storage-node spacing rule. The committed critical widths and charges of every cell are run again either side in CI, the coarse frontier is walked again, and the full grid and frontier run through make targets. The planted faults glitch_width_doubled, glitch_fixed_edge and keeper_wide_hardening (a wider keeper pull-up in C2_X1, whose committed charges then no longer bracket) are caught. C2_X1, C2R_X1, C2S_X1 and ACP2_X1 have a smaller least critical width and a smaller least critical charge than their shipped-gate equivalents at typ_1p20V_25C and slow_1p08V_125C. C2N_X1 meets its equivalent's critical width. Its least critical charge at typ_1p20V_25C is 17.3 fC against the equivalent's 17.5 fC, a difference inside the 2 % resolution of both searches, and its X leaves the models' range before QN upsets, so X has no critical charge. Each of these misses is listed in ``signoff/pending``.

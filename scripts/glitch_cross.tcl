@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl harc glitchcross.tcl]
 
 set usage "usage: tclsh scripts/glitch_cross.tcl ?-figure width|height? ?-in FILE? ?-cell NAME? ?-corner NAME? ?-state LABEL? ?-input PIN? ?-dir FOLDER?"
-set options [dict create -figure width -in [file join $root build hardening glitch.txt] -cell C2_X1 \
+set options [dict create -figure width -in "" -cell C2_X1 \
     -corner typ_1p20V_25C -state 100 -input "" -dir [file join $root build hardening glitch-cross]]
 if {[llength $argv] % 2} {
     puts stderr $usage
@@ -26,6 +26,12 @@ if {$figure ni {width height}} {
     exit 2
 }
 set command [expr {$figure eq "width" ? "check" : "checkHeight"}]
+
+# the committed critical width, and the coarse frontier that CI has just walked
+if {[dict get $options -in] eq ""} {
+    dict set options -in [expr {$figure eq "width" ? [file join $root views hardening glitch.txt]
+        : [file join $root build hardening glitch.txt]}]
+}
 file delete -force [file join $dir $figure]
 
 if {[catch {

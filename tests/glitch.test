@@ -12,7 +12,7 @@ namespace eval ::glitch_test {
     # studies run so far, by corner and options
     variable studies [dict create]
 }
-foreach part {glitch glitchcross} {
+foreach part {pool glitch glitchcross} {
     source [file join $::glitch_test::root tcl harc $part.tcl]
 }
 file delete -force $::glitch_test::work
@@ -72,7 +72,7 @@ proc ::glitch_test::session {name corner plan folder body} {
     }
 }
 
-# the CI study of C2_X1 state 100 at a corner, run once
+# a study of C2_X1 state 100 at a corner, run once for each set of options
 proc ::glitch_test::study {corner args} {
     variable root
     variable studies
@@ -261,6 +261,81 @@ test glitch-bisect-2 {every threshold is found and no probe leaves 1..count} -bo
     set wrong
 } -result {}
 
+# staircase
+
+# least upsetting step at each coarse width, none above the top
+proc ::glitch_test::surface {frontier step width} {
+    lappend ::glitch_test::probed [list $step $width]
+    set least [dict get $frontier $width]
+    return [expr {$least ne "none" && $step >= $least}]
+}
+
+proc ::glitch_test::walk {frontier} {
+    set ::glitch_test::probed {}
+    set found [::harc::glitch::staircase 10 {2 5 10 20 50 100 200} [list ::glitch_test::surface $frontier]]
+    return [list [expr {$found eq $frontier}] [llength $::glitch_test::probed]]
+}
+
+test glitch-stair-1 {the walk finds monotone frontiers in at most heights plus widths less one runs} -body {
+    lmap frontier {
+        {2 none 5 none 10 none 20 none 50 none 100 none 200 none}
+        {2 none 5 none 10 none 20 none 50 none 100 none 200 10}
+        {2 none 5 none 10 none 20 none 50 10 100 8 200 7}
+        {2 10 5 10 10 10 20 10 50 10 100 10 200 1}
+        {2 10 5 9 10 8 20 7 50 6 100 6 200 6}
+        {2 1 5 1 10 1 20 1 50 1 100 1 200 1}
+        {2 none 5 10 10 6 20 3 50 1 100 1 200 1}
+    } {
+        ::glitch_test::walk $frontier
+    }
+} -result {{1 7} {1 8} {1 11} {1 16} {1 12} {1 10} {1 14}}
+
+test glitch-stair-2 {every monotone frontier of three heights and three widths is found} -body {
+    set wrong {}
+    set most 0
+    foreach first {1 2 3 4} {
+        foreach second {1 2 3 4} {
+            foreach third {1 2 3 4} {
+                if {$second > $first || $third > $second} {
+                    continue
+                }
+                set frontier [lmap {width least} [list 2 $first 5 $second 10 $third] {
+                    list $width [expr {$least > 3 ? "none" : $least}]
+                }]
+                set frontier [concat {*}$frontier]
+                set ::glitch_test::probed {}
+                set found [::harc::glitch::staircase 3 {2 5 10} [list ::glitch_test::surface $frontier]]
+                set most [expr {max($most, [llength $::glitch_test::probed])}]
+                if {$found ne $frontier} {
+                    lappend wrong "$frontier: $found"
+                }
+            }
+        }
+    }
+    list $wrong $most
+} -result {{} 5}
+
+# a failed run is an error that ends the walk
+proc ::glitch_test::failing {step width} {
+    lappend ::glitch_test::probed [list $step $width]
+    if {$width == 5} {
+        error "spice: run at $step of 10 and $width ps failed"
+    }
+    return 0
+}
+
+test glitch-stair-3 {a run that fails stops the walk with its error} -body {
+    set ::glitch_test::probed {}
+    set failed [catch {::harc::glitch::staircase 10 {2 5 10} ::glitch_test::failing} message]
+    list $failed $message $::glitch_test::probed
+} -result {1 {spice: run at 10 of 10 and 5 ps failed} {{10 2} {10 5}}}
+
+# committed widths either side
+
+test glitch-sides-1 {a width runs one below and itself, 1 ps only itself, none the widest} -body {
+    lmap width {45 2 1 200 none} {::harc::glitch::sides $width}
+} -result {{44 0 45 1} {1 0 2 1} {1 1} {199 0 200 1} {200 0}}
+
 # study options
 
 test glitch-study-1 {an unknown option, a missing run folder and a missing glitch are refused} -body {
@@ -270,7 +345,17 @@ test glitch-study-1 {an unknown option, a missing run folder and a missing glitc
         catch {::harc::glitch::study $path $netlist typ_1p20V_25C {*}$call} message
         set message
     }
-} -result {{glitch study has no option '-depth', expected -dir, -limits, -grid, -cell} {glitch: a study needs its run folder} {glitch: C2_X1 has no glitch 4}}
+} -result {{glitch study has no option '-depth', expected -dir, -limits, -method, -search, -width, -cell} {glitch: a study needs its run folder} {glitch: C2_X1 has no glitch 4}}
+
+test glitch-study-3 {a garbled method, a search with a committed width and a garbled width are refused} -body {
+    set path [file join $::glitch_test::root cells C2_X1.tcl]
+    set netlist [::glitch_test::netlist C2_X1]
+    set dir [::glitch_test::folder refused]
+    lmap call {{-method walk} {-search 2} {-search 1 -width 45} {-width 0} {-width 201} {-width 4x}} {
+        catch {::harc::glitch::study $path $netlist typ_1p20V_25C 2 -dir $dir {*}$call} message
+        set message
+    }
+} -result {{glitch: method 'walk' is not staircase, bisection or grid} {glitch: -search is 0 or 1, not '2'} {glitch: a study either searches its critical width or runs a committed one, not both} {glitch: committed critical width '0' is neither none nor a whole number of ps from 1 to 200} {glitch: committed critical width '201' is neither none nor a whole number of ps from 1 to 200} {glitch: committed critical width '4x' is neither none nor a whole number of ps from 1 to 200}}
 
 test glitch-study-2 {an unknown corner is refused} -body {
     ::harc::glitch::corner nokit_1p20V_25C
@@ -352,7 +437,7 @@ test glitch-states-3 {ACP2_X1 holds 101 up to the glitch, and a run without its 
 # 100 ps, which is the first width its search tries.
 foreach corner [dict keys [::harc::glitch::corners]] {
     test glitch-corner-$corner "a full-rail run at $corner matches the study's top row" -body {
-        set study [::glitch_test::study $corner]
+        set study [::glitch_test::study $corner -search 1]
         set vdd [dict get $study vdd]
         set recorded [lmap run [dict get $study record] {
             lassign $run height width upset
@@ -372,17 +457,48 @@ foreach corner [dict keys [::harc::glitch::corners]] {
 
 # searches
 
+# the staircase and the bisection of every glitch of C2_X1 at typ, and
+# the whole grid of state 100, run once in the pool
+proc ::glitch_test::walks {} {
+    variable root
+    variable walked
+    if {[info exists walked]} {
+        return $walked
+    }
+    set path [file join $root cells C2_X1.tcl]
+    set netlist [file normalize [netlist C2_X1]]
+    set count [llength [::harc::glitch::plan [cell C2_X1]]]
+    set tasks {}
+    foreach method {staircase bisection} {
+        for {set index 0} {$index < $count} {incr index} {
+            lappend tasks [list $method $index]
+        }
+    }
+    lappend tasks {grid 2}
+    set results [environment {
+        ::harc::pool::run [lmap task $tasks {
+            lassign $task method index
+            dict create source [list [file join $root tcl harc glitch.tcl]] \
+                call [list ::harc::glitch::study $path $netlist $::glitch_test::typ $index -method $method]
+        }] [folder walks]
+    }]
+    set walked [dict create]
+    foreach task $tasks result $results {
+        dict set walked $task $result
+    }
+    return $walked
+}
+
 test glitch-search-1 {the coarse bisection and the whole coarse grid give one frontier} -body {
-    set bisected [::glitch_test::study $::glitch_test::typ]
-    set whole [::glitch_test::study $::glitch_test::typ -grid 1]
-    set grid [lsort -unique [lmap run [lrange [dict get $whole record] 0 69] {lrange $run 0 1}]]
+    set bisected [dict get [::glitch_test::walks] {bisection 2}]
+    set whole [dict get [::glitch_test::walks] {grid 2}]
+    set grid [lsort -unique [lmap run [dict get $whole record] {lrange $run 0 1}]]
     list [expr {[dict get $bisected frontier] eq [dict get $whole frontier]}] \
-        [expr {[dict get $bisected critical_width] eq [dict get $whole critical_width]}] \
         [llength $grid] [expr {[dict get $bisected runs] < [dict get $whole runs]}]
-} -result {1 1 70 1}
+} -result {1 70 1}
 
 test glitch-search-2 {the frontier narrows with width and the critical width lies inside it} -body {
-    set study [::glitch_test::study $::glitch_test::typ]
+    set study [::glitch_test::study $::glitch_test::typ -search 1]
     set frontier [dict get $study frontier]
     set width [dict get $study critical_width]
     set steps [lmap {coarse least} $frontier {expr {$least eq "none" ? 11 : $least}}]
@@ -391,13 +507,128 @@ test glitch-search-2 {the frontier narrows with width and the critical width lie
     list [expr {[lsort -integer -decreasing $steps] eq $steps}] $below [expr {$above <= 10}]
 } -result {1 none 1}
 
+test glitch-search-3 {the staircase and the bisection give one coarse frontier on every glitch of C2_X1} -body {
+    set walked [::glitch_test::walks]
+    set count [llength [::harc::glitch::plan [::glitch_test::cell C2_X1]]]
+    set same {}
+    set within {}
+    for {set index 0} {$index < $count} {incr index} {
+        set stair [dict get $walked [list staircase $index]]
+        set bisection [dict get $walked [list bisection $index]]
+        puts "[dict get $stair label] [dict get $stair input]: staircase [dict get $stair runs] runs,\
+            bisection [dict get $bisection runs] runs, frontier [dict get $stair frontier]"
+        lappend same [expr {[dict get $stair frontier] eq [dict get $bisection frontier]}]
+        lappend within [expr {[dict get $stair runs] <= 16}]
+    }
+    list $count $same $within
+} -result {4 {1 1 1 1} {1 1 1 1}}
+
+test glitch-search-4 {a run past its count of points stops the study with an error} -body {
+    set saved $::harc::glitch::limit
+    set ::harc::glitch::limit 20
+    try {
+        set failed [catch {::glitch_test::environment {
+            ::harc::glitch::study [file join $::glitch_test::root cells C2_X1.tcl] [::glitch_test::netlist C2_X1] \
+                $::glitch_test::typ 2 -dir [::glitch_test::folder limited]
+        }} message]
+    } finally {
+        set ::harc::glitch::limit $saved
+    }
+    list $failed [string match {spice: ask * failed:*an analysis took * points, above the limit of 20} $message]
+} -result {1 1}
+
+# a committed width, one picosecond either side of the found one
+test glitch-check-1 {the found width brackets, one higher or lower does not} -body {
+    set width [dict get [::glitch_test::study $::glitch_test::typ -search 1] critical_width]
+    set cell [::glitch_test::cell C2_X1]
+    set plan [lindex [::harc::glitch::plan $cell] 2]
+    ::glitch_test::session C2_X1 $::glitch_test::typ $plan brackets {
+        set record {}
+        set checks [lmap shift {0 1 -1} {
+            ::harc::glitch::bracket session $context record [expr {$width + $shift}]
+        }]
+    }
+    list [lmap check $checks {dict get $check brackets}] \
+        [lmap check $checks {lmap run [dict get $check runs] {dict get $run upset}}] [llength $record]
+} -result {{1 0 0} {{0 1} {1 1} {0 0}} 6}
+
+test glitch-check-2 {a width that no longer brackets names the glitch, the corner, both runs and the update} -body {
+    set width [dict get [::glitch_test::study $::glitch_test::typ -search 1] critical_width]
+    set study [::glitch_test::study $::glitch_test::typ -width [expr {$width + 1}]]
+    list [string match "C2_X1 state 100 glitch up on B at typ_1p20V_25C: the committed critical width [expr {$width + 1}] ps\
+        no longer brackets: at $width ps upset (output *), at [expr {$width + 1}] ps upset (output *); run make hardening-update" \
+        [dict get $study problem]] [expr {[dict get $study runs] <= 18}] [dict get $study critical_width]
+} -match glob -result {1 1 *}
+
+# committed reference checked by the script
+
+# the committed studies of C2_X1 at typ, as a list of records
+proc ::glitch_test::committed {} {
+    variable root
+    set channel [open [file join $root views hardening glitch.txt]]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "study" && [dict get [lindex $line 1] cell] eq "C2_X1"
+                && [dict get [lindex $line 1] corner] eq "typ_1p20V_25C"} {
+            lappend found [lindex $line 1]
+        }
+    }
+    return $found
+}
+
+# exit status and last lines of the script against a reference of records
+proc ::glitch_test::check {name lines} {
+    variable root
+    set path [folder $name.txt]
+    set channel [open $path w]
+    puts $channel "# test reference $name"
+    puts $channel [join $lines \n]
+    close $channel
+    set status [catch {environment {
+        exec tclsh [file join $root scripts glitch.tcl] -corner typ_1p20V_25C -check $path \
+            -out [folder $name-out.txt] C2_X1 2>@1
+    }} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+test glitch-reference-1 {a study missing from the reference, an extra one and a garbled line fail before any run} -body {
+    set records [::glitch_test::committed]
+    set extra [lindex $records 0]
+    dict set extra label 110
+    set cases [list missing [lmap record [lrange $records 1 end] {list study $record}] \
+        extra [lmap record [concat $records [list $extra]] {list study $record}] \
+        garbled [concat [lmap record $records {list study $record}] {{study {cell C2_X1 corner}}}] \
+        twice [lmap record [concat $records [lrange $records 0 0]] {list study $record}]]
+    lmap {name lines} $cases {
+        lassign [::glitch_test::check $name $lines] status output
+        list $status [expr {[string first "ngspice runs" $output] < 0}] [lindex [split [string trim $output] \n] end]
+    }
+} -match glob -result {{1 1 {glitch: * has no study of C2_X1 state 010 input A at typ_1p20V_25C; run make hardening-update}} {1 1 {glitch: * holds studies that the cells no longer have: C2_X1 typ_1p20V_25C 110 A; run make hardening-update}} {1 1 {hardening: * line 6 is not a study record}} {1 1 {glitch: * holds two studies of C2_X1 typ_1p20V_25C 010 A}}}
+
+test glitch-reference-2 {a moved frontier and a moved width each fail and are named} -body {
+    set records [::glitch_test::committed]
+    set first [lindex $records 0]
+    dict set first frontier [lreplace [dict get $first frontier] end end 1]
+    set second [lindex $records 1]
+    dict set second critical_width [expr {[dict get $second critical_width] - 1}]
+    set records [lreplace $records 0 1 $first $second]
+    lassign [::glitch_test::check moved [lmap record $records {list study $record}]] status output
+    set lines [split [string trim $output] \n]
+    list $status [lindex $lines end] \
+        [llength [lsearch -all -glob $lines "C2_X1 state 010 glitch up on A at typ_1p20V_25C: the coarse frontier is now *, the committed one *; run make hardening-update"]] \
+        [llength [lsearch -all -glob $lines "C2_X1 state [dict get $second label] glitch [dict get $second direction] on [dict get $second input] at typ_1p20V_25C: the committed critical width * ps no longer brackets: at * ps held (*), at * ps held (*); run make hardening-update"]]
+} -result {1 {glitch: 2 of the committed figures no longer hold} 1 1}
+
 # cross-check
 
 # reported files holding the typ study with its critical width moved by
 # shift ps
 proc ::glitch_test::reported {shift} {
     variable work
-    set study [dict remove [study typ_1p20V_25C] record]
+    set study [dict remove [study typ_1p20V_25C -search 1] record]
     dict set study critical_width [expr {[dict get $study critical_width] + $shift}]
     set path [file join $work reported$shift.txt]
     set channel [open $path w]

@@ -224,14 +224,18 @@ hardening: rules_header.txt line 5 is not the rules header
 hardening: rules.txt has no rule of C2N_X1
 hardening: rules report no_such_rules.txt cannot be read}
 
-# the project's misses against the pending list, from the CI results of
-# make hardening and the committed shipped-gate reference
+# the project's misses against the pending list, from the committed
+# reference and the committed shipped-gate reference
 test hardening-pending-1 {signoff/pending holds a row for every miss and none that no miss needs} -body {
-    set names {C2_X1 C2N_X1 C2R_X1 C2S_X1 ACP2_X1}
-    set data [::harc::hardening::load $::hardening_test::root $names ""]
-    set misses [::harc::hardening::misses [dict get $data studies] [dict get $data base_studies] \
-        [dict get $data charges] [dict get $data base_charges] \
-        [dict map {name cell} [dict get $data descriptions] {dict get $cell storage}]]
+    set root $::hardening_test::root
+    set read {{kind args} {::harc::hardening::read [file join $::hardening_test::root views {*}$args] $kind}}
+    set storage [dict create]
+    foreach name {C2_X1 C2N_X1 C2R_X1 C2S_X1 ACP2_X1} {
+        dict set storage $name [dict get [::harc::describe::load [file join $root cells $name.tcl]] storage]
+    }
+    set misses [::harc::hardening::misses [apply $read study hardening glitch.txt] \
+        [apply $read study baseline glitch.txt] [apply $read charge hardening charge.txt] \
+        [apply $read charge baseline charge.txt] $storage]
     set channel [open [file join $::hardening_test::root signoff pending]]
     set text [read $channel]
     close $channel

@@ -152,6 +152,59 @@ proc ::harc::charge::walk {circuits name mapping prefix foundName within} {
     }
 }
 
+# SPICE scale suffixes, matched without case (1M is milli)
+proc ::harc::charge::scaled {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?$} $text \
+            -> number suffix]} {
+        return ""
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# sum in F of the capacitors of the subcircuit that touch the node
+proc ::harc::charge::capacitance {netlist cellName node} {
+    set circuits [::harc::spice::subcircuits $netlist]
+    set key [string tolower $cellName]
+    if {![dict exists $circuits $key]} {
+        error "charge: $netlist has no subcircuit $key"
+    }
+    set node [string tolower $node]
+    set total 0.0
+    set found 0
+    foreach card [dict get $circuits $key cards] {
+        lassign $card lineNumber words
+        if {![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "charge: $netlist line $lineNumber is not a capacitor with two nets and a value: [join $words]"
+        }
+        lassign [lmap word [lrange $words 1 2] {string tolower $word}] first second
+        if {$node ni [list $first $second]} {
+            continue
+        }
+        set value [scaled [lindex $words 3]]
+        if {$value eq "" || $value < 0} {
+            error "charge: $netlist line $lineNumber has a capacitor value '[lindex $words 3]' that does not read\
+                as a number with an optional scale suffix"
+        }
+
+        # a capacitor from the node to itself holds no charge
+        if {$first ne $second} {
+            set total [expr {$total + $value}]
+            incr found
+        }
+    }
+    if {!$found} {
+        error "charge: node $node of $cellName in $netlist touches no capacitor"
+    }
+    return $total
+}
+
 # every net but the supplies and inputs
 proc ::harc::charge::nodes {cell kinds args} {
     set top [expr {"-top" in $args}]
@@ -226,44 +279,86 @@ proc ::harc::charge::parameters {} {
     return [dict get $::harc::budget::hardening charge]
 }
 
-# probe takes a charge in fC and returns a dict with upset and range; an
-# error fails the search. A run that leaves the models' range before the
-# output crosses (range not empty) gives no figure, so it caps the search
-# from above like an upset, and the bracket is bisected between the last
-# run that held and it. A bracket that closes on such a run is out of
-# range, with the greatest charge that held in range.
-proc ::harc::charge::search {probe {parameters ""}} {
+# most runs from a start, doubling or halving and then one bisection
+proc ::harc::charge::most {parameters from} {
+    dict with parameters {}
+    set upward [::harc::budget::chargeRuns [dict replace $parameters start $from]]
+    set steps [list $from]
+    while {[lindex $steps end] > $start} {
+        lappend steps [expr {max([lindex $steps end] / 2.0, double($start))}]
+    }
+    set downward [llength $steps]
+    for {set at 1} {$at < [llength $steps]} {incr at} {
+        set low [lindex $steps $at]
+        set width [expr {[lindex $steps $at-1] - $low}]
+        set runs [expr {$at + 1}]
+        while {$width > $resolution * $low} {
+            set width [expr {$width / 2.0}]
+            incr runs
+        }
+        set downward [expr {max($downward, $runs)}]
+    }
+    return [expr {max($upward, $downward)}]
+}
+
+# The probe takes a charge in fC and returns a dict with upset and range.
+# A run that leaves the models' range before the output crosses gives no
+# figure, so it bounds the bracket from above as an upset does, and a
+# bracket that closes on such a run is out of range. The start is clamped
+# to the floor (the parameters' start) and the cap, and an upset at the
+# floor is reported there with low 0.
+proc ::harc::charge::search {probe {parameters ""} {from ""}} {
     if {$parameters eq ""} {
         set parameters [parameters]
     }
-    set most [::harc::budget::chargeRuns $parameters]
     dict with parameters {}
+    if {$from eq ""} {
+        set from $start
+    }
+    if {![string is double -strict $from]} {
+        error "charge: the search start '$from' is not a number"
+    }
+    set from [expr {min(max(double($from), double($start)), double($cap))}]
+    set most [expr {$from == $start ? [::harc::budget::chargeRuns $parameters] : [most $parameters $from]}]
+
+    # first bracket
     set runs 0
     set low 0.0
-    set value [expr {double($start)}]
+    set high ""
     set ceiling ""
+    set value $from
     while 1 {
         set result [{*}$probe $value]
         incr runs
-        if {[dict get $result range] ne ""} {
+        if {[dict get $result range] ne "" || [dict get $result upset]} {
             set high $value
-            set ceiling $result
-            break
-        }
-        if {[dict get $result upset]} {
-            set high $value
-            set reported $result
-            break
+            if {[dict get $result range] ne ""} {
+                set ceiling $result
+            } else {
+                set reported $result
+                set ceiling ""
+            }
+            if {$low > 0 || $value <= $start} {
+                break
+            }
+            set value [expr {max($value / 2.0, double($start))}]
+            continue
         }
         set low $value
+        if {$high ne ""} {
+            break
+        }
         if {$value >= $cap} {
-            return [dict create verdict none_to_cap charge none low $low result $result runs $runs]
+            return [dict create verdict none_to_cap charge none low $low result $result runs $runs start $from]
         }
         set value [expr {min($value * 2.0, double($cap))}]
     }
     if {$ceiling ne "" && $low == 0} {
-        return [dict create verdict out_of_range charge none low $low ceiling $high result $ceiling runs $runs]
+        return [dict create verdict out_of_range charge none low $low ceiling $high result $ceiling runs $runs \
+            start $from]
     }
+
+    # bisection to the resolution
     while {$low > 0 && $high - $low > $resolution * $low} {
         if {$runs >= $most} {
             error "charge: the search needs more than the $most runs of the budget"
@@ -283,9 +378,10 @@ proc ::harc::charge::search {probe {parameters ""}} {
         }
     }
     if {$ceiling ne ""} {
-        return [dict create verdict out_of_range charge none low $low ceiling $high result $ceiling runs $runs]
+        return [dict create verdict out_of_range charge none low $low ceiling $high result $ceiling runs $runs \
+            start $from]
     }
-    return [dict create verdict upset charge $high low $low result $reported runs $runs]
+    return [dict create verdict upset charge $high low $low result $reported runs $runs start $from]
 }
 
 # runs
@@ -483,56 +579,87 @@ proc ::harc::charge::level {cell state node} {
     return ""
 }
 
+# deck in the run folder and the context of its runs
+proc ::harc::charge::bench {cell netlist corner state node options} {
+    set library [dict get $options -library]
+    if {$library eq ""} {
+        set library [::harc::glitch::kitNetlist]
+    }
+    set netlist [file normalize $netlist]
+    set kinds [diffusion $netlist [dict get $cell name] $library]
+    set node [string tolower $node]
+    if {$node ni [nodes $cell $kinds]} {
+        error "charge: $node is not a net of [dict get $cell name] that can be struck"
+    }
+    set limits [dict get $options -limits]
+    set context [context $cell $corner $state $node [nodes $cell $kinds] $limits]
+    set dir [dict get $options -dir]
+    file mkdir $dir
+    set deck [file join $dir charge.cir]
+    set channel [open $deck w]
+    puts -nonewline $channel [deck $cell $corner $state $netlist $node $limits]
+    close $channel
+    return [dict create netlist $netlist kinds $kinds node $node context $context deck $deck]
+}
+
+# sign of the pulse and whether the node can still be pushed
+proc ::harc::charge::polarity {sessionName cell state bench} {
+    upvar 1 $sessionName session
+    dict with bench {}
+    set vdd [dict get $context vdd]
+    set level [level $cell $state $node]
+    if {$level eq ""} {
+        set volts [settle session $context]
+        set level [expr {$volts > $vdd / 2.0}]
+    } else {
+        set volts [expr {$level * $vdd}]
+    }
+    set sign [direction [dict get $kinds $node] $level]
+    return [list $sign [sensitive $sign $volts $vdd]]
+}
+
+# the session lives in the study, two levels up through search
+proc ::harc::charge::probe {sessionName context sign charge} {
+    upvar 2 $sessionName session
+    return [simulate session $context $charge $sign]
+}
+
 # a failed search returns verdict failed and its message
 proc ::harc::charge::study {cell netlist corner state node args} {
     variable runs
     set options [::harc::spice::readOptions "charge study" $args \
-        [dict create -dir "" -limits "" -parameters "" -library ""]]
-    set dir [dict get $options -dir]
-    if {$dir eq ""} {
+        [dict create -dir "" -limits "" -parameters "" -library "" -start floor]]
+    if {[dict get $options -dir] eq ""} {
         error "charge: a study needs its run folder"
+    }
+    set start [dict get $options -start]
+    if {$start ni {floor capacitance}} {
+        error "charge: start '$start' is not floor or capacitance"
     }
     set before $runs
     set found [dict create cell [dict get $cell name] corner $corner label [::harc::describe::label $cell $state] \
         node [spelling $cell $node] sign none verdict failed charge_fc none low_fc none ceiling_fc none excursion_v none \
-        excursion_node none]
+        excursion_node none start_fc none]
     try {
-        set library [dict get $options -library]
-        if {$library eq ""} {
-            set library [::harc::glitch::kitNetlist]
+        set bench [bench $cell $netlist $corner $state $node $options]
+        set from ""
+        if {$start eq "capacitance"} {
+            set farads [capacitance [dict get $bench netlist] [dict get $cell name] $node]
+            set from [expr {$farads * [dict get $bench context vdd] / 2.0 * 1e15}]
+            dict set found capacitance_ff [format %.6g [expr {$farads * 1e15}]]
         }
-        set netlist [file normalize $netlist]
-        set kinds [diffusion $netlist [dict get $cell name] $library]
-        set node [string tolower $node]
-        if {$node ni [nodes $cell $kinds]} {
-            error "charge: $node is not a net of [dict get $cell name] that can be struck"
-        }
-        set context [context $cell $corner $state $node [nodes $cell $kinds] [dict get $options -limits]]
-        file mkdir $dir
-        set deck [file join $dir charge.cir]
-        set channel [open $deck w]
-        puts -nonewline $channel [deck $cell $corner $state $netlist $node [dict get $options -limits]]
-        close $channel
 
-        set session [::harc::spice::start $deck -dir $dir]
+        set session [::harc::spice::start [dict get $bench deck] -dir [dict get $options -dir]]
         try {
-            set level [level $cell $state $node]
-            if {$level eq ""} {
-                set volts [settle session $context]
-                set level [expr {$volts > [dict get $context vdd] / 2.0}]
-            } else {
-                set volts [expr {$level * [dict get $context vdd]}]
-            }
-            set sign [direction [dict get $kinds $node] $level]
+            lassign [polarity session $cell $state $bench] sign sensitive
             dict set found sign $sign
-            if {![sensitive $sign $volts [dict get $context vdd]]} {
+            if {!$sensitive} {
                 dict set found verdict not_sensitive
             } else {
-                set outcome [search [list apply {{sessionName context sign charge} {
-                    upvar 2 $sessionName session
-                    ::harc::charge::simulate session $context $charge $sign
-                }} session $context $sign] [dict get $options -parameters]]
+                set outcome [search [list ::harc::charge::probe session [dict get $bench context] $sign] \
+                    [dict get $options -parameters] $from]
                 dict set found verdict [dict get $outcome verdict]
+                dict set found start_fc [format %.6g [dict get $outcome start]]
                 if {[dict get $outcome verdict] eq "upset"} {
                     dict set found charge_fc [format %.6g [dict get $outcome charge]]
                 }
@@ -558,6 +685,227 @@ proc ::harc::charge::study {cell netlist corner state node args} {
     }
     dict set found runs [expr {$runs - $before}]
     return $found
+}
+
+# committed records
+
+proc ::harc::charge::recordKeys {} {
+    return {cell corner label node sign verdict charge_fc low_fc ceiling_fc excursion_v excursion_node runs}
+}
+
+proc ::harc::charge::naming {record} {
+    dict with record {}
+    return "$cell $node in state $label at $corner"
+}
+
+proc ::harc::charge::readRecords {path} {
+    if {[catch {open $path} channel] || [catch {read $channel} text]} {
+        catch {close $channel}
+        error "charge: $path cannot be read; run make hardening-update"
+    }
+    close $channel
+    set records {}
+    set seen [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne "charge"
+                || [catch {dict size [lindex $line 1]}]} {
+            error "charge: $path line $number is not a charge record"
+        }
+        set record [lindex $line 1]
+        foreach key [recordKeys] {
+            if {![dict exists $record $key]} {
+                error "charge: $path line $number has no $key"
+            }
+        }
+        set key [string tolower [lmap part {cell corner label node} {dict get $record $part}]]
+        if {[dict exists $seen $key]} {
+            error "charge: $path line $number repeats the record of [naming $record] from line [dict get $seen $key]"
+        }
+        dict set seen $key $number
+        lappend records $record
+    }
+    if {![llength $records]} {
+        error "charge: $path holds no charge record"
+    }
+    return $records
+}
+
+# committed records against planned studies, nodes without case
+proc ::harc::charge::unmatched {records planned} {
+    set committed [dict create]
+    foreach record $records {
+        dict set committed [string tolower [lmap part {cell corner label node} {dict get $record $part}]] $record
+    }
+    set found {}
+    set wanted [dict create]
+    foreach study $planned {
+        set key [string tolower [lmap part {cell corner label node} {dict get $study $part}]]
+        dict set wanted $key 1
+        if {![dict exists $committed $key]} {
+            lappend found "charge: no committed record for [naming $study]; run make hardening-update"
+        }
+    }
+    dict for {key record} $committed {
+        if {![dict exists $wanted $key]} {
+            lappend found "charge: the committed record for [naming $record] is not a planned study;\
+                run make hardening-update"
+        }
+    }
+    return $found
+}
+
+# runs that prove a record, each {charge expected}
+proc ::harc::charge::trials {record} {
+    set verdict [dict get $record verdict]
+    set numbers [dict create upset {low_fc charge_fc} none_to_cap low_fc out_of_range {low_fc ceiling_fc} \
+        not_sensitive {}]
+    if {![dict exists $numbers $verdict]} {
+        error "charge: the record of [naming $record] has verdict '$verdict', which cannot be proved;\
+            run make hardening-update"
+    }
+    foreach key [dict get $numbers $verdict] {
+        set value [dict get $record $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "charge: the record of [naming $record] has $key '$value', not a charge in fC"
+        }
+    }
+    switch -- $verdict {
+        upset - out_of_range {
+            set upper [expr {$verdict eq "upset" ? [dict get $record charge_fc] : [dict get $record ceiling_fc]}]
+            if {[dict get $record low_fc] >= $upper} {
+                error "charge: the record of [naming $record] has an empty bracket,\
+                    [dict get $record low_fc] to $upper fC"
+            }
+            set found {}
+            if {[dict get $record low_fc] > 0} {
+                lappend found [list [dict get $record low_fc] held]
+            }
+            lappend found [list $upper [expr {$verdict eq "upset" ? "upset" : "out_of_range"}]]
+            return $found
+        }
+        none_to_cap {
+            return [list [list [dict get $record low_fc] held]]
+        }
+    }
+    return {}
+}
+
+proc ::harc::charge::describeTrial {trial} {
+    dict with trial {}
+    set text "at $charge_fc fC [string map {_ { }} $outcome] (output [format %.2f $output_v] V after the window"
+    if {$range ne ""} {
+        append text ", $range"
+    }
+    return "$text)"
+}
+
+# a run that fails is an error, never a broken figure
+proc ::harc::charge::prove {cell netlist corner state node record args} {
+    variable runs
+    set options [::harc::spice::readOptions "charge prove" $args \
+        [dict create -dir "" -limits "" -parameters "" -library ""]]
+    if {[dict get $options -dir] eq ""} {
+        error "charge: a proof needs its run folder"
+    }
+    foreach key [recordKeys] {
+        if {![dict exists $record $key]} {
+            error "charge: the record has no $key"
+        }
+    }
+    set label [::harc::describe::label $cell $state]
+    foreach {key value} [list cell [dict get $cell name] corner $corner label $label] {
+        if {[dict get $record $key] ne $value} {
+            error "charge: the record of [naming $record] is not for $key $value"
+        }
+    }
+    if {![string equal -nocase [dict get $record node] $node]} {
+        error "charge: the record of [naming $record] is not for node $node"
+    }
+    set planned [trials $record]
+    set parameters [dict get $options -parameters]
+    if {$parameters eq ""} {
+        set parameters [parameters]
+    }
+
+    set before $runs
+    set where [naming [dict replace $record node [spelling $cell $node]]]
+    set verdict [dict get $record verdict]
+    set problems {}
+    set done {}
+    set bench [bench $cell $netlist $corner $state $node $options]
+    set session [::harc::spice::start [dict get $bench deck] -dir [dict get $options -dir]]
+    try {
+        lassign [polarity session $cell $state $bench] sign sensitive
+        if {$sign ne [dict get $record sign]} {
+            lappend problems "$where: the pulse now pushes the node $sign where the record has\
+                [dict get $record sign]; run make hardening-update"
+        } elseif {$verdict eq "not_sensitive"} {
+            if {$sensitive} {
+                lappend problems "$where: the node is now sensitive where the record has it not sensitive;\
+                    run make hardening-update"
+            }
+        } elseif {!$sensitive} {
+            lappend problems "$where: the node is no longer sensitive where the record has $verdict;\
+                run make hardening-update"
+        } else {
+            set failing 0
+            foreach trial $planned {
+                lassign $trial charge expected
+                set result [simulate session [dict get $bench context] $charge $sign]
+                set outcome [expr {[dict get $result range] ne "" ? "out_of_range" :
+                    ([dict get $result upset] ? "upset" : "held")}]
+                lappend done [dict create charge_fc $charge expected $expected outcome $outcome \
+                    output_v [format %.3f [dict get $result late]] range [dict get $result range]]
+                if {$outcome ne $expected} {
+                    set failing 1
+                }
+            }
+            switch -- $verdict {
+                upset {
+                    if {[dict get $record low_fc] == 0} {
+                        set what "upset at the floor of [dict get $record charge_fc] fC"
+                    } else {
+                        set what "bracket [dict get $record low_fc] to [dict get $record charge_fc] fC"
+                    }
+                }
+                out_of_range {
+                    set what "bracket [dict get $record low_fc] fC held to\
+                        [dict get $record ceiling_fc] fC out of range"
+                }
+                none_to_cap {
+                    set what "hold at [dict get $record low_fc] fC"
+                    if {[dict get $record low_fc] != [dict get $parameters cap]} {
+                        lappend problems "$where: the committed hold at [dict get $record low_fc] fC is not at the\
+                            cap of [dict get $parameters cap] fC; run make hardening-update"
+                    }
+                }
+            }
+            if {$failing} {
+                lappend problems "$where: the committed $what no longer holds:\
+                    [join [lmap trial $done {describeTrial $trial}] {, }]; run make hardening-update"
+            }
+        }
+    } finally {
+        catch {::harc::spice::stop $session}
+    }
+    return [dict create cell [dict get $cell name] corner $corner label $label node [spelling $cell $node] \
+        sign $sign verdict $verdict status [expr {[llength $problems] ? "broken" : "proved"}] trials $done \
+        problems $problems runs [expr {$runs - $before}]]
+}
+
+# prove, with a failed run returned as status failed and its message
+proc ::harc::charge::attempt {args} {
+    variable runs
+    set before $runs
+    if {[catch {prove {*}$args} result]} {
+        return [dict create status failed message $result runs [expr {$runs - $before}]]
+    }
+    return $result
 }
 
 # result files

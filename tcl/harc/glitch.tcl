@@ -307,8 +307,7 @@ proc ::harc::glitch::probe {sessionName context recordName height width} {
     return [dict get $result upset]
 }
 
-# The coarse frontier: at each width the least of the heights that
-# upsets, by bisection over the height steps; none when no height does.
+# coarse frontier: at each width the least upsetting height step, or none
 proc ::harc::glitch::coarseFrontier {sessionName context recordName} {
     upvar 1 $sessionName session $recordName record
     variable coarse
@@ -325,7 +324,35 @@ proc ::harc::glitch::coarseFrontier {sessionName context recordName} {
     return $found
 }
 
-# the same points simulated one by one, for the test of the bisection
+# The frontier is monotone in height and in width, so the walk starts at
+# the top step and the narrowest width, goes one width wider after a held
+# run and one step lower after an upset. Once the lowest step upsets, every
+# wider width upsets there too and is not run. probe is called with a step
+# and a width and returns 1 on an upset.
+proc ::harc::glitch::staircase {steps widths probe} {
+    set step $steps
+    set found {}
+    foreach width $widths {
+        while {$step >= 1 && [{*}$probe $step $width]} {
+            incr step -1
+        }
+        lappend found $width [expr {$step == $steps ? "none" : $step + 1}]
+    }
+    return $found
+}
+
+proc ::harc::glitch::stairFrontier {sessionName context recordName} {
+    upvar 1 $sessionName session $recordName record
+    variable coarse
+    set steps [dict get $coarse heights]
+    set vdd [dict get $context vdd]
+    return [staircase $steps [dict get $coarse widths] [list apply {{sessionName context recordName steps vdd step width} {
+        upvar 2 $sessionName session $recordName record
+        ::harc::glitch::probe session $context record [::harc::glitch::height $step $steps $vdd] $width
+    }} session $context record $steps $vdd]]
+}
+
+# every coarse point run, for the test of the searches
 proc ::harc::glitch::coarseGrid {sessionName context recordName} {
     upvar 1 $sessionName session $recordName record
     variable coarse
@@ -357,13 +384,67 @@ proc ::harc::glitch::criticalWidth {sessionName context recordName height} {
     return [expr {$least > $count ? "none" : $from + $least - 1}]
 }
 
-# One deck's CI study: the coarse frontier and the critical width at full
-# height. Options: -dir (the run folder), -limits, -grid (simulate every
-# coarse point instead of bisecting) and -cell (a description given as a
-# dict, for a circuit that has no file of its own).
+# The runs that prove a committed critical width at full height: one
+# picosecond below must hold and the width itself upset. A width of none
+# must hold at the widest, and the narrowest has nothing below it.
+proc ::harc::glitch::sides {width} {
+    variable widths
+    set from [dict get $widths from]
+    set to [dict get $widths to]
+    if {$width eq "none"} {
+        return [list $to 0]
+    }
+    if {![string is digit -strict $width] || $width < $from || $width > $to} {
+        error "glitch: committed critical width '$width' is neither none nor a whole number of ps from $from to $to"
+    }
+    set width [scan $width %d]
+    if {$width == $from} {
+        return [list $width 1]
+    }
+    return [list [expr {$width - 1}] 0 $width 1]
+}
+
+proc ::harc::glitch::bracket {sessionName context recordName width} {
+    upvar 1 $sessionName session $recordName record
+    set runs {}
+    set bad 0
+    foreach {asked expected} [sides $width] {
+        set result [simulate session $context [dict get $context vdd] [expr {$asked * 1e-12}]]
+        set upset [dict get $result upset]
+        lappend record [list [format %.6g [dict get $context vdd]] $asked $upset \
+            [format %.4f [dict get $result late]] [format %.4f [dict get $result far]]]
+        lappend runs [dict create width $asked upset $upset late [format %.4f [dict get $result late]]]
+        if {$upset != $expected} {
+            set bad 1
+        }
+    }
+    return [dict create runs $runs brackets [expr {!$bad}]]
+}
+
+proc ::harc::glitch::describeRuns {runs} {
+    join [lmap run $runs {
+        format "at %s ps %s (output %s V after the window)" [dict get $run width] \
+            [expr {[dict get $run upset] ? "upset" : "held"}] [dict get $run late]
+    }] ", "
+}
+
+# One deck's study. The coarse frontier is walked as a staircase, or by
+# -method bisection or grid; -search finds the critical width at full
+# height by bisection, and -width runs a committed one either side. -cell
+# gives the description as a dict, for a circuit without a file.
 proc ::harc::glitch::study {cellPath netlist corner index args} {
     set options [::harc::spice::readOptions "glitch study" $args \
-        [dict create -dir "" -limits "" -grid 0 -cell ""]]
+        [dict create -dir "" -limits "" -method staircase -search 0 -width "" -cell ""]]
+    set method [dict get $options -method]
+    if {$method ni {staircase bisection grid}} {
+        error "glitch: method '$method' is not staircase, bisection or grid"
+    }
+    if {[dict get $options -search] ni {0 1}} {
+        error "glitch: -search is 0 or 1, not '[dict get $options -search]'"
+    }
+    if {[dict get $options -search] && [dict get $options -width] ne ""} {
+        error "glitch: a study either searches its critical width or runs a committed one, not both"
+    }
     set cell [dict get $options -cell]
     if {$cell eq ""} {
         set cell [::harc::describe::load $cellPath]
@@ -377,26 +458,44 @@ proc ::harc::glitch::study {cellPath netlist corner index args} {
     if {$dir eq ""} {
         error "glitch: a study needs its run folder"
     }
+    set committed [dict get $options -width]
+    if {$committed ne ""} {
+        sides $committed
+    }
     file mkdir $dir
     set deck [file join $dir glitch.cir]
     set channel [open $deck w]
     puts -nonewline $channel [deck $cell $corner $plan $netlist [dict get $options -limits]]
     close $channel
     set context [context $cell $corner $plan [dict get $options -limits]]
+    set found [dict create cell [dict get $cell name] corner $corner label [dict get $plan label] \
+        input [dict get $plan input] direction [dict get $plan direction] vdd [dict get $context vdd]]
 
     set record {}
     set session [::harc::spice::start $deck -dir $dir]
     try {
-        if {[dict get $options -grid]} {
-            set frontier [coarseGrid session $context record]
-        } else {
-            set frontier [coarseFrontier session $context record]
+        switch -- $method {
+            staircase {dict set found frontier [stairFrontier session $context record]}
+            bisection {dict set found frontier [coarseFrontier session $context record]}
+            grid {dict set found frontier [coarseGrid session $context record]}
         }
-        set full [criticalWidth session $context record [dict get $context vdd]]
+        if {[dict get $options -search]} {
+            dict set found critical_width [criticalWidth session $context record [dict get $context vdd]]
+        }
+        if {$committed ne ""} {
+            set check [bracket session $context record $committed]
+            dict set found critical_width $committed
+            dict set found check [dict get $check runs]
+            if {![dict get $check brackets]} {
+                dict set found problem "[dict get $cell name] state [dict get $plan label] glitch\
+                    [dict get $plan direction] on [dict get $plan input] at $corner: the committed critical\
+                    width $committed ps no longer brackets: [describeRuns [dict get $check runs]]; run make hardening-update"
+            }
+        }
     } finally {
         catch {::harc::spice::stop $session}
     }
-    return [dict create cell [dict get $cell name] corner $corner label [dict get $plan label] \
-        input [dict get $plan input] direction [dict get $plan direction] vdd [dict get $context vdd] \
-        frontier $frontier critical_width $full record $record runs [llength $record]]
+    dict set found record $record
+    dict set found runs [llength $record]
+    return $found
 }

@@ -23,8 +23,8 @@ if {[info commands ::harc::glitch::deck] eq ""} {
 
 # The study of one cell, corner and state in a glitch.txt file, as a dict.
 # Comment and blank lines are skipped; every other line must read as
-# "study DICT".
-proc ::harc::glitchcross::reported {path cell corner label {input ""}} {
+# "study DICT". A coarse frontier has no critical width.
+proc ::harc::glitchcross::reported {path cell corner label {input ""} {figure width}} {
     if {![file exists $path]} {
         error "glitch cross-check: $path is missing, so there is no reported point to check"
     }
@@ -47,7 +47,7 @@ proc ::harc::glitchcross::reported {path cell corner label {input ""}} {
             error "glitch cross-check: line $number of $path is garbled: $line"
         }
         set study [lindex $line 1]
-        foreach key {cell corner label input direction critical_width} {
+        foreach key [list cell corner label input direction [expr {$figure eq "width" ? "critical_width" : "frontier"}]] {
             if {![dict exists $study $key]} {
                 error "glitch cross-check: line $number of $path has no $key: $line"
             }
@@ -68,6 +68,9 @@ proc ::harc::glitchcross::reported {path cell corner label {input ""}} {
             (lines [join [dict keys $found] {, }])"
     }
     lassign $found number study
+    if {$figure ne "width"} {
+        return $study
+    }
     set width [dict get $study critical_width]
     if {$width eq "none"} {
         error "glitch cross-check: line $number of $path reports no critical width for $what,\
@@ -267,7 +270,7 @@ proc ::harc::glitchcross::checkHeight {report cellPath netlist corner label dir 
     set cell [::harc::describe::load $cellPath]
     set netlist [file normalize $netlist]
     set name [dict get $cell name]
-    set study [reported $report $name $corner $label $input]
+    set study [reported $report $name $corner $label $input height]
     set plan ""
     foreach candidate [::harc::glitch::plan $cell] {
         if {[dict get $candidate label] eq $label && [dict get $candidate input] eq [dict get $study input]} {

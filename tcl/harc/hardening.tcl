@@ -386,8 +386,10 @@ proc ::harc::hardening::text {data} {
     # glitches
     lappend lines "## Input glitches" "" \
         "A run upsets the cell when its output is past VDD/2 and still there 3 ns after the glitch ends.\
-        The critical width is the least upsetting width at full height (VDD), found by bisection to 1 ps between 1 and $widest ps.\
+        The critical width is the least upsetting width at full height (VDD), found by bisection to 1 ps between 1 and $widest ps outside CI and committed.\
+        CI runs each committed width again, and one picosecond less must hold while the width itself upsets.\
         The critical height is the least upsetting height of the coarse grid, in steps of VDD/$steps, at any of the widths 2, 5, 10, 20, 50, 100 and $widest ps.\
+        The coarse frontier is monotone, so it is found by a staircase walk from full height at the narrowest width, one width wider after a run that holds and one step lower after an upset, and CI walks it again.\
         Each figure is the worse state of its direction, named by A, B and the stored value and by the glitched input.\
         The ratio is the critical width down over the critical width up." ""
     set rows {}
@@ -451,7 +453,9 @@ proc ::harc::hardening::text {data} {
     # charge
     lappend lines "## Critical charge" "" \
         "The pulse has a 5 ps rise and a 50 ps fall time constant and is signed by the diffusion that collects it.\
-        The search starts at 0.5 fC, doubles to the first upset and then bisects to 2 % of the bracket, up to a cap of 100 fC.\
+        The search starts at the node's extracted capacitance times VDD/2, doubles or halves to the first bracket and then bisects to 2 % of the bracket, between 0.5 fC and a cap of 100 fC.\
+        It runs outside CI, and CI runs both ends of each committed bracket again, the lower end holding and the upper end upsetting.\
+        The search of the shipped-gate equivalents starts at 0.5 fC and only doubles.\
         Each figure is the least over the vulnerable states, with the state that gave it.\
         The shipped-gate equivalent's loop node (hold) stands for X." ""
     set rows {}
@@ -623,12 +627,13 @@ proc ::harc::hardening::section {data name plotFile} {
 
 # inputs
 
-# Everything the report and the datasheets read, for the named cells: the
-# CI results in build/hardening, the committed shipped-gate reference in
-# views/baseline and the cell descriptions. at names the commit.
+# Everything the report and the datasheets read for the named cells: the
+# committed reference in views/hardening, which CI runs either side, the
+# shipped-gate reference in views/baseline, the rules report of the build
+# and the cell descriptions. at names the commit.
 proc ::harc::hardening::load {root names at} {
-    set studies [read [file join $root build hardening glitch.txt] study]
-    set charges [read [file join $root build hardening charge.txt] charge]
+    set studies [read [file join $root views hardening glitch.txt] study]
+    set charges [read [file join $root views hardening charge.txt] charge]
     set baseStudies [read [file join $root views baseline glitch.txt] study]
     set baseCharges [read [file join $root views baseline charge.txt] charge]
     set descriptions [dict create]
@@ -643,18 +648,32 @@ proc ::harc::hardening::load {root names at} {
         }
     }
     set keep [lmap record $studies {expr {[dict get $record cell] in $names ? $record : [continue]}}]
-    set cornerWords [join [lmap corner [corners $keep [lindex $names 0]] {list -corner $corner}]]
     return [dict create studies $keep charges $charges base_studies $baseStudies base_charges $baseCharges \
         descriptions $descriptions \
         rules [rules [file join $root build hardening rules.txt] $names] \
         sources [dict create \
-            glitch "tclsh scripts/glitch.tcl $cornerWords [join $names] (make hardening)$at" \
-            charge "tclsh scripts/charge.tcl $cornerWords -nodes storage [join $names] (make hardening)$at" \
+            glitch "the committed reference views/hardening/glitch.txt ([generator [file join $root views hardening glitch.txt]]),\
+                each critical width run again either side and each frontier walked again by make hardening$at" \
+            charge "the committed reference views/hardening/charge.txt ([generator [file join $root views hardening charge.txt]]),\
+                each bracket run again at both ends by make hardening$at" \
             base_glitch "the committed reference views/baseline/glitch.txt (make update-baseline-hardening)" \
             base_charge "the committed reference views/baseline/charge.txt (make update-baseline-hardening)" \
             rules "scripts/check_hardening.tcl (make hardening-rules)$at"]]
 }
 
+
+# the command and commit that the first line of a generated file names
+proc ::harc::hardening::generator {path} {
+    if {[catch {open $path} channel]} {
+        error "hardening: $path cannot be read"
+    }
+    set first [gets $channel]
+    close $channel
+    if {![regexp {generated by (.+); do not edit$} $first -> command]} {
+        error "hardening: the first line of $path does not name its generator"
+    }
+    return $command
+}
 
 # Rows {cell rule measured limit verdict} of the rules report for the
 # named cells; every cell must have its rows, and every verdict must be

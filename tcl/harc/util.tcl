@@ -39,3 +39,13 @@ proc ::harc::write {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# a path inside root as the project names it
+proc ::harc::relative {root path} {
+    set root [file split [file normalize $root]]
+    set parts [file split [file normalize $path]]
+    if {[lrange $parts 0 [llength $root]-1] ne $root || [llength $parts] == [llength $root]} {
+        return $path
+    }
+    return [file join {*}[lrange $parts [llength $root] end]]
+}

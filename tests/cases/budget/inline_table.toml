@@ -21,15 +21,15 @@ temp = -40
 
 [[bench]]
 name = "one"
-deck = "benches/one.sp"
+deck = "tests/cases/budget/decks/one.sp"
 
 [[bench]]
 name = "two"
-deck = "benches/two.sp"
+deck = "tests/cases/budget/decks/two.sp"
 
 [[bench]]
 name = "three"
-deck = "benches/three.sp"
+deck = "tests/cases/budget/decks/three.sp"
 
 [[spec]]
 name = "r1"

@@ -1,6 +1,9 @@
 kind = "cells"
 kit = "ihp-sg13g2"
 
+[library]
+cells = ["C2_X1"]
+
 [[corner]]
 name = "a"
 process = "tt"
@@ -21,15 +24,15 @@ temp = -40
 
 [[bench]]
 name = "one"
-deck = "benches/one.sp"
+deck = "tests/cases/budget/decks/one.sp"
 
 [[bench]]
 name = "two"
-deck = "benches/two.sp"
+deck = "tests/cases/budget/decks/two.sp"
 
 [[bench]]
 name = "three"
-deck = "benches/three.sp"
+deck = "tests/cases/budget/decks/three.sp"
 
 [[spec]]
 name = "r1"

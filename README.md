@@ -25,8 +25,9 @@ Further targets:
 | `make dims-check` | every 2-input function generated in DIMS and DIMxS and simulated at gate level with iverilog, the HARC Verilog models and the kit's `sg13g2_stdcell.v`; results in `build/dims/functions.md` |
 | `make block` | the demonstration block: the AND gates from the generator, ORFS placement and routing with the HARC LEF, GDS and Liberty, Magic's extraction of the routed GDS and the netlist that the block benches simulate, `build/block/harc_demo.spice` |
 | `tclsh scripts/ring_hand.tcl VALUES.csv` | the ring's measured cycle time and energy at typ_1p20V_25C against the hand calculation from the Liberty and the extracted block |
-| `make hardening` | the hardening study of CI: the coarse glitch grid with the critical width at full height (`build/hardening/glitch.txt`), the critical charge of the storage node and its complement (`build/hardening/charge.txt`), both at typ_1p20V_25C and slow_1p08V_125C, the hardening rules on every layout (`make hardening-rules`, `build/hardening/rules.txt`) and the second simulation of one critical width and one critical height (`make glitch-cross`) |
-| `make hardening-report` | `doc/hardening.md` from the CI results and the committed shipped-gate reference, at a clean commit |
+| `make hardening` | the hardening study of CI at typ_1p20V_25C and slow_1p08V_125C: the coarse glitch frontier walked again as a staircase and each committed critical width run one picosecond below and at itself (`build/hardening/glitch.txt`), each committed critical charge of the storage node and its complement run at both ends of its bracket (`build/hardening/charge.txt`), the hardening rules on every layout (`make hardening-rules`, `build/hardening/rules.txt`) and the second simulation of one critical width and one critical height (`make glitch-cross`). A figure that no longer brackets fails, naming the figure and its two runs |
+| `make hardening-update` | the critical widths by bisection to 1 ps and the critical charges by a search from the node's extracted capacitance, with the coarse frontier, at typ_1p20V_25C and slow_1p08V_125C, outside CI, copied into the committed reference `views/hardening/glitch.txt` and `charge.txt`; run it at a clean commit after a change to a cell |
+| `make hardening-report` | `doc/hardening.md` from the committed reference once `make hardening` has proved it, and the committed shipped-gate reference, at a clean commit |
 | `make charge` | the critical charge of every node of every cell at the five corners, `build/hardening/charge_all.txt`; it runs outside CI |
 | `make glitch-full`, `make glitch-frontier` | the full glitch grid and the frontier search as shards, outside CI (see Hardening study) |
 | `make update-baseline-hardening` | the same glitch and charge benches on the shipped-gate equivalents, outside CI, copied into `views/baseline/glitch.txt` and `charge.txt` |
@@ -45,7 +46,7 @@ The block `harc_demo` in `block/` holds a four-stage WCHB ring and a 2-input AND
 
 ## Hardening study
 
-Each cell is held in every vulnerable state of its next-state function and struck in two ways: a trapezoidal glitch on the input that could flip it, and a double-exponential current pulse on its storage node and the complement. The method, the figures and the comparison with the shipped-gate equivalents are in `doc/hardening.md`, and each datasheet carries its cell's rows and a plot of its glitch frontier. CI runs the coarse grid and the charge of the two storage nodes at typ_1p20V_25C and slow_1p08V_125C and prints the tables. A cell whose least critical width or least critical charge is below its equivalent's is a miss and stays on the pending list.
+Each cell is held in every vulnerable state of its next-state function and struck in two ways: a trapezoidal glitch on the input that could flip it, and a double-exponential current pulse on its storage node and the complement. The method, the figures and the comparison with the shipped-gate equivalents are in `doc/hardening.md`, and each datasheet carries its cell's rows and a plot of its glitch frontier. The critical widths and charges are searched outside CI by `make hardening-update` and committed under `views/hardening`. CI walks the coarse frontier again and runs every committed figure one step either side at typ_1p20V_25C and slow_1p08V_125C, so a changed cell fails CI until its figures are made again, and it prints the tables. A cell whose least critical width or least critical charge is below its equivalent's is a miss and stays on the pending list.
 
 The full grid (heights VDD/240 to VDD, widths 1 to 200 ps in 1 ps steps) and the frontier search (bisection to 1 ps at each of those heights) are planned as shards under `build/hardening/full` and `build/hardening/frontier`. Each shard folder holds its deck, a copy of the extracted netlist, its run list and, once run, `result.txt`, so it runs anywhere from the repository root with `PDK=ihp-sg13g2` exported and the kit at the same PDK_ROOT. A full-grid shard is one height (200 runs) and a frontier shard 30 heights, each about 40 s on one core. `GLITCH_CELLS` and `GLITCH_CORNERS` narrow a run.
 
