@@ -440,22 +440,8 @@ proc ::harc::budget::countDeck {parts deck} {
     set text [read $channel]
     close $channel
 
-    set cards {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim $line]
-        if {$lineNumber == 1 || $line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $cards]} {
-                error "budget: deck $deck line $lineNumber: a continuation with nothing before it"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend cards [list $lineNumber $line]
+    if {[catch {::harc::spice::cards $text "deck $deck" 1} cards]} {
+        error "budget: [regsub {^spice: } $cards {}]"
     }
 
     set count 0

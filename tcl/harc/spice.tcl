@@ -218,16 +218,15 @@ proc ::harc::spice::subcircuit {path name} {
     return [dict get $circuits $key]
 }
 
-proc ::harc::spice::readSubcircuits {text what} {
-    variable controls
-
-    # cards with the line they start on
+# cards with the line they start on, continuations joined; a deck's first
+# line is its title
+proc ::harc::spice::cards {text what {title 0}} {
     set cards {}
     set lineNumber 0
     foreach line [split $text \n] {
         incr lineNumber
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
+        if {($title && $lineNumber == 1) || $line eq "" || [string index $line 0] eq "*"} {
             continue
         }
         if {[string index $line 0] eq "+"} {
@@ -239,6 +238,12 @@ proc ::harc::spice::readSubcircuits {text what} {
         }
         lappend cards [list $lineNumber $line]
     }
+    return $cards
+}
+
+proc ::harc::spice::readSubcircuits {text what} {
+    variable controls
+    set cards [cards $text $what]
 
     set found [dict create]
     set current ""
