@@ -182,7 +182,7 @@ The plan for release 0.2 (the six cells, the extensions of the description langu
      - high
      - A run of a deck larger than one cell with its load counts as its transistor count over 16. Characterisation takes one transient at each table point. The critical widths, critical charges and DIMxS tables are computed outside CI and committed, and CI runs each committed figure one step either side, and only the least DIMxS figure of each style, corner and criterion.
      - ``tests/budget.test`` with the weighting and the eleven-cell projection, and a CI run that fails when a committed figure no longer brackets.
-     - Covered, apart from the DIMxS comparison, which is not built yet. One walk at each table point gives 65 runs a cell and corner, 975 for the five cells at three corners (3,279 before). The critical widths and charges are searched by ``make hardening-update`` and committed in ``views/hardening``. CI walks each coarse frontier again as a staircase, at most 16 runs against 28 for the bisection over heights, and runs each committed figure either side. The staircase and the bisection gave the same frontier, and the same critical width, in all 44 studies of the five cells at typ and slow. ``make hardening`` took 525 glitch runs and 129 charge runs, against 1,553 and 812 with the searches in CI, in 180 and 115 core-seconds against 322 and 207. A charge proof opens a session for its two runs, so its core-seconds fell less than its runs. Bench decks are weighted by their transistor count over 16 where they are larger than one cell with its load: the ring and AND decks of the block hold 221 transistors and weigh 14. ``tests/budget.test`` prints each cell's runs by stage and projects the six release 0.2 cells from planned descriptions and a planned second configuration: 6,811 runs for eleven cells. A wider keeper pull-up in C2_X1 (the planted fault keeper_wide_hardening) fails the check of the committed charges, naming each figure and its two runs.
+     - Covered, apart from the DIMxS comparison, which is not built yet. One walk at each table point gives 65 runs a cell and corner, 975 for the five cells at three corners (3,279 before). The critical widths and charges are searched by ``make hardening-update`` and committed in ``views/hardening``. CI walks each coarse frontier again as a staircase, at most 16 runs against 28 for the bisection over heights, and runs each committed figure either side. The staircase frontiers and the critical widths of ``make hardening-update`` at aede00f equal the bisected frontiers and widths of ``make hardening`` at f37fae9 in all 44 studies of the five cells at typ and slow, compared line by line. In CI at 6a2cc24 on eight cores the hardening stage took 525 glitch runs and 129 charge runs in 164 and 104 core-seconds, where ``make hardening`` at f37fae9, with the searches in CI, took 1,553 and 812 runs in 322 and 207 core-seconds. A charge proof opens a session for its two runs, so its core-seconds fell less than its runs. Bench decks are weighted by their transistor count over 16 where they are larger than one cell with its load: the ring and AND decks of the block hold 221 transistors and weigh 14. ``tests/budget.test`` prints each cell's runs by stage and projects the six release 0.2 cells from planned descriptions and a planned second configuration: 6,811 runs for eleven cells. A wider keeper pull-up in C2_X1 (the planted fault keeper_wide_hardening) fails the check of the committed charges, naming each figure and its two runs.
    * - V2
      - C3_X1 joining the AND completions and the ring's acknowledge never falls, because the AND bench holds the ring in reset. MUTEX2_X1 fed by two completions of one channel either withdraws a losing request without a grant or deadlocks.
      - high
