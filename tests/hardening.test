@@ -34,7 +34,7 @@ test hardening-read-1 {a result file reads as its records} -body {
 
 test hardening-read-2 {a missing result file fails} -body {
     ::hardening_test::studies no_such_file
-} -returnCodes error -match glob -result {hardening: result file *no_such_file.txt cannot be read}
+} -returnCodes error -match glob -result {hardening: *no_such_file.txt cannot be read}
 
 test hardening-read-3 {a garbled record fails with its line} -body {
     ::hardening_test::studies garbled

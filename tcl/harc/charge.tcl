@@ -699,38 +699,16 @@ proc ::harc::charge::naming {record} {
 }
 
 proc ::harc::charge::readRecords {path} {
-    if {[catch {open $path} channel] || [catch {read $channel} text]} {
-        catch {close $channel}
-        error "charge: $path cannot be read; run make hardening-update"
-    }
-    close $channel
     set records {}
     set seen [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne "charge"
-                || [catch {dict size [lindex $line 1]}]} {
-            error "charge: $path line $number is not a charge record"
-        }
-        set record [lindex $line 1]
-        foreach key [recordKeys] {
-            if {![dict exists $record $key]} {
-                error "charge: $path line $number has no $key"
-            }
-        }
+    foreach entry [::harc::records charge $path charge [recordKeys] "; run make hardening-update"] {
+        lassign $entry number record
         set key [string tolower [lmap part {cell corner label node} {dict get $record $part}]]
         if {[dict exists $seen $key]} {
             error "charge: $path line $number repeats the record of [naming $record] from line [dict get $seen $key]"
         }
         dict set seen $key $number
         lappend records $record
-    }
-    if {![llength $records]} {
-        error "charge: $path holds no charge record"
     }
     return $records
 }

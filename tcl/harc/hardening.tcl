@@ -21,41 +21,12 @@ foreach {part command} {util ::harc::snap describe ::harc::describe::load budget
 
 # result files
 
-# Records of one kind from a generated result file: comment lines are
-# skipped, and any other line must be a record of that kind with every key.
 proc ::harc::hardening::read {path kind} {
     variable keys
     if {![dict exists $keys $kind]} {
         error "hardening: unknown record kind '$kind'"
     }
-    if {[catch {open $path} channel]} {
-        error "hardening: result file $path cannot be read"
-    }
-    set text [::read $channel]
-    close $channel
-    set records {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne $kind
-                || [catch {dict size [lindex $line 1]}]} {
-            error "hardening: $path line $number is not a $kind record"
-        }
-        set record [lindex $line 1]
-        foreach key [dict get $keys $kind] {
-            if {![dict exists $record $key]} {
-                error "hardening: $path line $number has no $key"
-            }
-        }
-        lappend records $record
-    }
-    if {![llength $records]} {
-        error "hardening: $path holds no $kind record"
-    }
-    return $records
+    return [lmap entry [::harc::records hardening $path $kind [dict get $keys $kind]] {lindex $entry 1}]
 }
 
 # figures

@@ -49,3 +49,37 @@ proc ::harc::relative {root path} {
     }
     return [file join {*}[lrange $parts [llength $root] end]]
 }
+
+# Records of one kind from a generated result file, each line "kind DICT"
+# with every key; comment and blank lines are skipped. hint ends the
+# message of a file that cannot be read.
+proc ::harc::records {who path kind keys {hint ""}} {
+    if {[catch {open $path} channel] || [catch {read $channel} text]} {
+        catch {close $channel}
+        error "$who: $path cannot be read$hint"
+    }
+    close $channel
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne $kind
+                || [catch {dict size [lindex $line 1]}]} {
+            error "$who: $path line $number is not a $kind record"
+        }
+        set record [lindex $line 1]
+        foreach key $keys {
+            if {![dict exists $record $key]} {
+                error "$who: $path line $number has no $key"
+            }
+        }
+        lappend records [list $number $record]
+    }
+    if {![llength $records]} {
+        error "$who: $path holds no $kind record"
+    }
+    return $records
+}
