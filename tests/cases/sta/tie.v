@@ -1,0 +1,5 @@
+module tie (a, q);
+    input a;
+    output q;
+    ACP2_X1 u (.A(a), .B(1'b1), .Q(q));
+endmodule

@@ -79,6 +79,7 @@ A shard with a current result is skipped, so a list can be submitted again after
 | netgen | LVS, through the sign-off command |
 | ngspice with the kit's OSDI models | every simulation |
 | OpenROAD flow scripts, OpenROAD and Yosys | the routed demonstration block |
+| OpenSTA (`sta`) | the test that times each cell with its other inputs tied |
 | Icarus Verilog (iverilog, vvp) | gate-level simulation of the generated DIMS and DIMxS functions |
 | tclsh 8.6 with tcllib | the project's code and tests (tcltest) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off |
