@@ -82,9 +82,9 @@ Signal pins lie on the 0.42 um Metal1 pitch of the technology LEF, as the kit's 
 Timing arcs
 -----------
 
-Every arc runs from one input to the output, and each carries the condition on the other inputs under which it occurs. Where several states of the other inputs allow an arc, its table is that of the slowest. The arcs of C2_X1 and ACP2_X1 are positive unate, and those of C2N_X1 are negative unate.
+Every arc runs from one input to the output, and each carries the condition on the other inputs under which it occurs. Where several states of the other inputs allow an arc, its table is that of the slowest. An arc that occurs in every state of the other inputs is written once for each state, with that state's own tables, because OpenSTA disables an arc of a statetable cell that has no condition whenever an input is held constant. The arcs of C2_X1 and ACP2_X1 are positive unate, and those of C2N_X1 are negative unate.
 
-ACP2_X1 has arcs from A for both edges of Q and from B for the rising edge only, because B falling never moves Q. Its Verilog model gives the B path as an edge-sensitive path on the rising edge of B.
+ACP2_X1 has arcs from A for both edges of Q and from B for the rising edge only, because B falling never moves Q. A falling moves Q at either level of B, so that arc has one group with B at 1 and one with B at 0. Its Verilog model gives the B path as an edge-sensitive path on the rising edge of B.
 
 RESET_B and SET_B are active low and override A and B. RESET_B falling is a clear arc (Q falls) and SET_B falling a preset arc (Q rises). Either control may be released in any input state. The release of C2R_X1 with A = B = 1 and the release of C2S_X1 with A = B = 0 move Q, and both are characterised arcs, because a WCHB ring starts through exactly this transition when its reset is released. The Liberty describes each cell with a statetable that includes the control, and the Verilog model carries the same arcs.
 

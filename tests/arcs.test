@@ -163,10 +163,25 @@ test arcs-walk-4 {the walk measures each arc at every side state, with the when 
         [lsort -unique [lmap move [dict get $walk moves] {expr {[dict get $move measured] && [dict get $move pin] eq "RESET_B" && ![dict get $move edge] ? [dict get $move when] : [continue]}}]]
 } -result {{{!A&B 1} {A&!B 0} {A&B 0}} {{RESET_B 1} {RESET_B 0} {A 1} {A 0} {B 1} {B 0}} (!A&B)|(A&!B)|(A&B)}
 
-test arcs-walk-5 {the arcs of a walk group the side states of each pin and output edge} -body {
+test arcs-walk-5 {the arcs of a walk group the side states of each pin, output edge and when} -body {
     set cell [::arcs_test::cell acp2]
     ::harc::characterise::arcs $cell [::harc::walk::walk $cell]
-} -result {{A 1} {0 4} {A 0} {2 5} {B 1} 8}
+} -result {{A 1 B} {0 4} {A 0 !B} 2 {A 0 B} 5 {B 1 A} 8}
+
+test arcs-walk-6 {an arc in every state of the other inputs has a when for each state} -body {
+    set found {}
+    foreach name {c2n c2r c2s acp2} {
+        set cell [::arcs_test::cell $name]
+        foreach arc [dict keys [::harc::characterise::arcs $cell [::harc::walk::walk $cell]]] {
+            if {[lindex $arc 2] eq "1"} {
+                lappend found [list $name $arc]
+            }
+        }
+    }
+    set cell [::arcs_test::function ACP3 {A & (B | C | Q)} {A B C}]
+    set arcs [::harc::characterise::arcs $cell [::harc::walk::walk $cell]]
+    list $found [lmap arc [dict keys $arcs] {expr {[lrange $arc 0 1] eq {A 0} ? [lindex $arc 2] : [continue]}}]
+} -result {{} {!B&!C !B&C B&!C B&C}}
 
 # grid and planned runs
 

@@ -33,9 +33,10 @@ foreach {part command} {util ::harc::write describe ::harc::describe::load spice
 
 # arcs of a walk
 
-# The arcs that a walk measures, as a dict of {pin output-edge} and the
-# indices of its measured moves, one for each side state. The arcs follow
-# the order of the inputs, the rise of each input first.
+# The arcs that a walk measures, as a dict of {pin output-edge when} and
+# the indices of its measured moves, one for each side state that the when
+# holds. The arcs follow the order of the inputs, the rise of each input
+# first, and then the walk.
 proc ::harc::characterise::arcs {cell walk} {
     set found [dict create]
     foreach pin [::harc::describe::inputs $cell] {
@@ -43,7 +44,7 @@ proc ::harc::characterise::arcs {cell walk} {
             set index 0
             foreach move [dict get $walk moves] {
                 if {[dict get $move measured] && [dict get $move pin] eq $pin && [dict get $move edge] == $edge} {
-                    dict lappend found [list $pin [dict get $move output]] $index
+                    dict lappend found [list $pin [dict get $move output] [dict get $move when]] $index
                 }
                 incr index
             }
@@ -542,10 +543,10 @@ proc ::harc::characterise::describeCell {cell job points added leakage kit} {
     set energyUnit [::harc::kit::energyUnit $kit]
     set first [key [lindex $slews 0] [lindex $loads 0]]
 
-    # arcs: each related pin and output edge, from its slowest side state
+    # arcs: each related pin, output edge and when, from its slowest side state
     set arcs {}
     dict for {arc indices} [arcs $cell $walk] {
-        lassign $arc pin edge
+        lassign $arc pin edge when
         lassign [dict get $added $arc] extraSlews extraLoads
         set arcSlews [merge $slews $extraSlews]
         set arcLoads [merge $loads $extraLoads]
@@ -572,7 +573,7 @@ proc ::harc::characterise::describeCell {cell job points added leakage kit} {
         }
         set move [lindex $moves [lindex $indices 0]]
         set kind [::harc::walk::arcKind $cell $pin [dict get $move edge]]
-        lappend arcs [dict create pin $pin edge $edge when [dict get $move when] \
+        lappend arcs [dict create pin $pin edge $edge when $when \
             sense [dict get $kind sense] type [dict get $kind type] \
             slews $arcSlews loads $arcLoads \
             delay [scaled [table $delays $arcSlews $arcLoads "$pin to $output delay"] $timeUnit] \

@@ -186,6 +186,14 @@ proc ::harc::walk::condition {cell pin vectors} {
     return [join [lmap term $terms {string cat ( $term )}] |]
 }
 
+# OpenSTA judges an arc of a statetable cell that has no when through the
+# function under a constant input, and disables it even where the output
+# follows the pin. An arc that occurs in every state of the other inputs
+# is therefore a group for each state, with that state's own tables.
+proc ::harc::walk::arcWhen {when move} {
+    return [expr {$when eq "1" ? [dict get $move side] : $when}]
+}
+
 # One case for each pin and side state: power-up, the moves to the side
 # state of the pin's rise, its rise, the moves to the side state of its fall
 # and its fall. A pin with several side states for an edge gets a case for
@@ -299,7 +307,7 @@ proc ::harc::walk::walk {cell} {
             set opens 0
             if {[dict get $move measured]} {
                 dict set move main [dict get $case main]
-                dict set move when [dict get $case when [dict get $move edge]]
+                dict set move when [arcWhen [dict get $case when [dict get $move edge]] $move]
             }
             lappend found $move
         }
