@@ -253,3 +253,9 @@ The findings of the review of the landed release 0.1, with the fix that the plan
      - Each cell's critical width is reported beside its delay, with their ratio, and the reports say so.
      - The hardening report's table.
      - Open. The report does not yet give the delay beside the critical width.
+   * - L6
+     - ACP2_X1's A-fall arc had no condition, so OpenSTA disabled it with B tied to 1.
+     - low
+     - Such an arc has a group for each state, with its own tables.
+     - The OpenSTA test with inputs tied.
+     - Covered.
