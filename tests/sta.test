@@ -69,7 +69,7 @@ proc ::sta_test::timed {liberty netlist top sdc pairs} {
         }
     }
     if {[llength $found] != [llength $pairs]} {
-        error "sta: [llength $found] reports for [expr {[llength $pairs]}] edges"
+        error "sta: [llength $found] reports for [llength $pairs] edges"
     }
     return $found
 }
@@ -80,7 +80,6 @@ proc ::sta_test::timed {liberty netlist top sdc pairs} {
 proc ::sta_test::tied {} {
     variable root
     variable cells
-    set lines {}
     set ports {}
     set instances {}
     set found {}
